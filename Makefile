@@ -1,0 +1,55 @@
+# estero-subrange build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD    := build
+NETDIR   := $(BUILD)/netlist
+CONFIGS  := $(wildcard signoff/*.toml)
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists convert test unit signoff pending clean
+
+all: netlists rtl
+
+include mk/rtl.mk
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt, so the netlist is turned into a plain subcircuit here
+$(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(NETDIR) $(BUILD)/xschem-home/.xschem $(BUILD)/xschem-out
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o $(abspath $(BUILD)/xschem-out) -N $*.raw.spice $(abspath $<) \
+	    >$(BUILD)/xschem-out/$*.log 2>&1
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    $(BUILD)/xschem-out/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# Convert a full-scale sine at the typical corner and print the codes
+convert: all
+	signoff sim signoff/estero.toml sine --corner tt
+	tclsh scripts/print_codes.tcl build/signoff/estero.sim.sine/spec/sine/tt/sine.txt
+
+# Unit tests, then sign-off on every configuration
+test: all unit signoff
+
+unit:
+	sh tests/run.sh
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,27 @@
+estero-subrange wake after a long sleep
+
+.param fs_mhz=80
+.param tclk={1u/fs_mhz} trelease=20n
+.param cold=70 before=4 pause=8000 after=16
+.param swing=0.3675
+.param asleep={cold+before+2}
+.param awake={asleep+pause}
+.csparam tstop={(awake+after)*tclk}
+
+.include converter.inc
+
+* Stop the clock after the two rising edges that sleep entry needs, restart it after the pause
+vclk clk_run clk_source pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk} {asleep+1})
+vwake clk_run 0 pulse(0 {vddd} {awake*tclk} 50p 50p {tclk/2-50p} {tclk} {after+1})
+
+* Request sleep a quarter period after a rising edge, release it before the restart
+vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {vddd} {(awake-0.5)*tclk} {vddd} {(awake-0.5)*tclk+100p} 0)
+
+* Alternate near-full-scale inputs of both signs, changing in the track phase
+vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} 0.2n 100p 100p {tclk-100p} {2*tclk})
+vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} 0.2n 100p 100p {tclk-100p} {2*tclk})
+
+.control
+tran 100p $&tstop 0 10n uic
+wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
+.endc

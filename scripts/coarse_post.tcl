@@ -1,0 +1,149 @@
+# Coarse bench figures
+
+source [file join [file dirname [info script]] measure thresholds.tcl]
+
+set columns {time vinp vinn phs phc sp sn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15}
+set common_modes {cm675 0.675 cm725 0.725}
+set skipped_conversions 2
+set latch_delay 8e-9
+set strobe_window 5e-9
+
+# Read the record and check its columns
+proc read_record {path columns} {
+    if {![file readable $path]} {
+        error "record $path cannot be read"
+    }
+    set handle [open $path r]
+    set header [gets $handle]
+    if {[join $header] ne [join $columns]} {
+        close $handle
+        error "record columns are '$header', expected '$columns'"
+    }
+    set rows {}
+    set width [llength $columns]
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] != $width} {
+            close $handle
+            error "record row '$line' has [llength $line] columns, expected $width"
+        }
+        lappend rows $line
+    }
+    close $handle
+    if {[llength $rows] < 2} {
+        error "record $path holds no samples"
+    }
+    return $rows
+}
+
+# Sample every conversion at its sampling edge, before its strobe and after its latch
+proc sample_conversions {rows} {
+    global skipped_conversions latch_delay strobe_window
+    set supply 0.0
+    foreach row $rows {
+        set supply [expr {max($supply, [measure::number [lindex $row 3] "PHS"])}]
+    }
+    set half [expr {$supply / 2.0}]
+    set grid [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
+    set latch_rows [expr {int(round($latch_delay / $grid))}]
+    set strobe_rows [expr {int(round($strobe_window / $grid))}]
+    set total [llength $rows]
+
+    set conversions {}
+    set edge 0
+    for {set i 1} {$i < $total} {incr i} {
+        if {!([lindex $rows [expr {$i - 1}] 3] >= $half && [lindex $rows $i 3] < $half)} {
+            continue
+        }
+        incr edge
+        set sample [expr {$i - 1}]
+        if {$edge <= $skipped_conversions || $sample + $latch_rows >= $total} {
+            continue
+        }
+        lassign [lrange [lindex $rows $sample] 1 2] vinp vinn
+
+        # Find the strobe and take the held difference just before it
+        set strobe -1
+        for {set n $i} {$n < min($i + $strobe_rows, $total)} {incr n} {
+            if {[lindex $rows $n 4] >= $half} {
+                set strobe [expr {$n - 1}]
+                break
+            }
+        }
+        if {$strobe < 0} {
+            error "no PHC within [expr {$strobe_window * 1e9}] ns of the sampling edge at [lindex $rows $sample 0] s"
+        }
+        lassign [lrange [lindex $rows $strobe] 5 6] sp sn
+
+        # Read the latched decisions
+        set bits {}
+        foreach level [lrange [lindex $rows [expr {$sample + $latch_rows}]] 7 end] {
+            lappend bits [measure::logic_bit $level $supply]
+        }
+        lappend conversions [list $edge [expr {$vinp - $vinn}] [expr {($vinp + $vinn) / 2.0}] [expr {$sp - $sn}] $bits]
+    }
+    return $conversions
+}
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+set path [file join $folder coarse_record.txt]
+
+if {[catch {
+    puts "coarse_post: reading $path"
+    set rows [read_record $path $columns]
+    set conversions [sample_conversions $rows]
+    puts "coarse_post: [llength $conversions] conversions sampled"
+} message]} {
+    puts stderr "coarse_post: $message"
+    exit 1
+}
+
+# Fit the attenuation over every conversion
+set alpha_points {}
+foreach conversion $conversions {
+    lassign $conversion index vin cm held
+    lappend alpha_points [list $vin $held]
+}
+
+set failures 0
+if {[catch {puts [format "alpha = %.4f" [measure::slope $alpha_points]]} message]} {
+    puts stderr "coarse_post: alpha, $message"
+    incr failures
+}
+
+foreach {name level} $common_modes {
+    if {[catch {
+        # Split the conversions by input common mode
+        set records {}
+        set steps {}
+        set previous {}
+        foreach conversion $conversions {
+            lassign $conversion index vin cm held bits
+            if {abs($cm - $level) > 0.01} {
+                continue
+            }
+            lappend records [list $index $vin {*}$bits]
+            if {$previous ne {}} {
+                lappend steps [expr {abs($vin - $previous)}]
+            }
+            set previous $vin
+        }
+        if {[llength $records] < 100} {
+            error "only [llength $records] conversions"
+        }
+        puts "coarse_post: [llength $records] conversions at $level V common mode"
+
+        # Measure the thresholds against the ideal ones
+        set errors [measure::threshold_errors [measure::coarse_thresholds $records]]
+        set j 0
+        foreach error $errors {
+            incr j
+            puts [format "err_%s_j%02d_mv = %.2f" $name $j [expr {1000 * $error}]]
+        }
+        puts [format "err_max_%s_mv = %.2f" $name [expr {1000 * abs([measure::worst_error $errors])}]]
+        puts [format "step_%s_mv = %.2f" $name [expr {1000 * [tcl::mathfunc::max {*}$steps]}]]
+    } message]} {
+        puts stderr "coarse_post: at $level V common mode, $message"
+        incr failures
+    }
+}
+exit [expr {$failures == 0 ? 0 : 1}]

@@ -1,0 +1,53 @@
+# Record reader tests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here support.tcl]
+source [file join $here .. scripts measure record.tcl]
+
+puts "test_record: reading wrdata columns"
+set rows [attempt {measure::read_wrdata [file join $here cases record_clock.txt] 5}]
+check [expr {[llength $rows] == 8}] "eight rows read"
+check [expr {[llength [lindex $rows 0]] == 6}] "one time and five values a row"
+set times [measure::column $rows 0]
+set clock [measure::column $rows 1]
+
+puts "test_record: clock edges"
+set falls [attempt {measure::crossings $times $clock 0.6 fall}]
+set rises [attempt {measure::crossings $times $clock 0.6 rise}]
+check [expr {[llength $falls] == 2 && [llength $rises] == 2}] "two falling and two rising edges: $falls / $rises"
+check_near [lindex $falls 0] 5.5e-9 1e-15 "first fall at half level"
+check_near [lindex $falls 1] 15.5e-9 1e-15 "second fall"
+check_near [lindex $rises 0] 0.5e-9 1e-15 "first rise before the falls"
+check_near [lindex $rises 1] 10.5e-9 1e-15 "second rise between the falls, not swapped"
+
+puts "test_record: levels and codes"
+set valid [measure::column $rows 2]
+check [expr {[measure::logic_at $times $valid 3e-9 0.6] == 1}] "VALID high early"
+check [expr {[measure::logic_at $times $valid 12e-9 0.6] == 0}] "VALID low late"
+set bits [list [measure::column $rows 3] [measure::column $rows 4] [measure::column $rows 5]]
+check [expr {[measure::code_at $times $bits 3e-9 0.6] == 5}] "code 5 from bits 101, MSB first"
+check [expr {[measure::code_at $times $bits 12e-9 0.6] == 2}] "code 2 from bits 010"
+
+puts "test_record: conversions"
+set rows [measure::read_wrdata [file join $here cases record_conversion.txt] 5]
+set times [measure::column $rows 0]
+set clock [measure::column $rows 1]
+set valid [measure::column $rows 2]
+set bits [list [measure::column $rows 3] [measure::column $rows 4] [measure::column $rows 5]]
+set found [attempt {measure::conversions $times $clock $valid $bits 0.6}]
+check [expr {[llength $found] == 1}] "one complete conversion: $found"
+lassign [lindex $found 0] sample read flag code
+check_near $sample 5.5e-9 1e-15 "sample on the first fall, not on a rise"
+check_near $read 23.0e-9 1e-15 "read a quarter period after the second rise"
+check [expr {$flag == 1 && $code == 6}] "VALID and code read at that instant: $flag $code"
+check_error {measure::conversions {0 1e-9} {0 0} {0 0} [list {0 0}] 0.6} "record with no clock edge"
+
+puts "test_record: missing and garbled input"
+check_error {measure::read_wrdata [file join $here cases record_times.txt] 2} "time columns that disagree"
+check_error {measure::read_wrdata [file join $here cases record_backwards.txt] 2} "time running backwards"
+check_error {measure::read_wrdata [file join $here cases record_clock.txt] 6} "fewer columns than vectors"
+check_error {measure::read_wrdata [file join $here cases no_such_record.txt] 2} "missing file"
+check_error {measure::crossings {0 1} {0 1} 0.5 up} "unknown direction"
+check_error {measure::logic_at $times $valid 30e-9 0.6} "instant outside the record"
+
+finish
