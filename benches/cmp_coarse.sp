@@ -15,9 +15,9 @@ xbuf phc clk vdd 0 sg13g2_buf_4
 vclkd clkd 0 pulse(0 {vdd} 4.6n 50p 50p 6.2n {period})
 xbufd phd clkd vdd 0 sg13g2_buf_4
 
-* differential input: +1 mV, -1 mV, then -30 mV to +30 mV over 60 strobes
-vsp sp_src 0 pwl(0 0.7005 10n 0.7005 10.5n 0.6995 22.5n 0.6995 23n 0.6848 28n 0.685 778n 0.715)
-vsn sn_src 0 pwl(0 0.6995 10n 0.6995 10.5n 0.7005 22.5n 0.7005 23n 0.7152 28n 0.715 778n 0.685)
+* differential input: +1 mV, -1 mV, then -48 mV to +48 mV over 96 strobes
+vsp sp_src 0 pwl(0 0.7005 10n 0.7005 10.5n 0.6995 22.5n 0.6995 23n 0.6758 28n 0.676 1228n 0.724)
+vsn sn_src 0 pwl(0 0.6995 10n 0.6995 10.5n 0.7005 22.5n 0.7005 23n 0.7242 28n 0.724 1228n 0.676)
 xrsp sp_src sp 0 rppd w=0.5u l=2u
 xrsn sn_src sn 0 rppd w=0.5u l=2u
 xcsp sp 0 cap_cmim w=18u l=18u
@@ -40,7 +40,7 @@ bsum outsplit 0 v=abs(v(outp)-v(outn))
 
 .control
 save phc outp outn outsplit q sp sn vdd_dut i(vdut)
-tran 10p 780n
+tran 10p 1230n
 
 * measure decision time at 1 mV overdrive, both signs
 meas tran vsup find v(vdd_dut) at=1n
@@ -58,7 +58,7 @@ let energy_fj = -1e15 * charge * vsup
 * count ones over the ramp and place the transition
 let k = 0
 let ones = 0
-while k < 60
+while k < 96
   let tk = (k + 2) * 12.5n + 8.5n
   meas tran vq find v(outp) at=$&tk
   if vq > half
@@ -66,11 +66,17 @@ while k < 60
   end
   let k = k + 1
 end
-let offset_mv = 29.5 - ones
+let offset_mv = 47.5 - ones
 
 echo "decision_ps = $&decision_ps"
 echo "energy_fj = $&energy_fj"
-echo "offset_mv = $&offset_mv"
+
+* report no offset when the transition lies outside the ramp
+if ones > 0 & ones < 96
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset_mv = failed"
+end
 echo "q_after_positive = $&qpos"
 echo "q_after_negative = $&qneg"
 

@@ -41,7 +41,7 @@ foreach code 7 8 0 15
   alterparam code = $code
   let codev = $code
   reset
-  tran 50p 830n
+  tran 20p 830n
 
   meas tran vsup find v(vdd_dut) at=1n
   let half = vsup / 2
@@ -73,7 +73,11 @@ foreach code 7 8 0 15
     let k = k + 1
   end
   let offset = 31.5 - ones
-  echo "offset_code$code = $&offset"
+  if ones = 0 | ones = 64
+    echo "offset_code$code = failed"
+  else
+    echo "offset_code$code = $&offset"
+  end
   set offset$code = "$&offset"
 end
 

@@ -17,7 +17,7 @@
 .param settle=4
 .param count={(vstop - vstart) / step}
 
-* Set the ramp instants; sampling edges fall at period/2 + k*period
+* Set the ramp instants, with sampling edges at period/2 + k*period
 .param ramp1={settle * period}
 .param end1={ramp1 + count * period}
 .param jump={end1 + period / 2 + 0.5n}

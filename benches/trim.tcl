@@ -19,7 +19,7 @@ proc write_deck {path code_a code_b ramp_mv strobes table} {
     global env vdd stdcells period
     set stop [expr {($strobes + 1) * $period}]
 
-    # ramp the differential input from -ramp to +ramp across the strobes
+    # ramp the differential input from -ramp_mv to +ramp_mv across the strobes
     set first [expr {$period + 3e-9}]
     set last [expr {$strobes * $period + 3e-9}]
     set half [expr {$ramp_mv / 2000.0}]
@@ -63,9 +63,10 @@ xdut p n p n trima3 trima2 trima1 trima0 trimb3 trimb2 trimb1 trimb0 phf qa qb v
 xloada loada qa vdd 0 sg13g2_buf_1
 xloadb loadb qb vdd 0 sg13g2_buf_1
 
+* keep the internal step at 20 ps; a 1 mV decision flips with coarser steps
 .control
 save qa qb p n
-tran [format %g $period] [format %g $stop] 8.5n
+tran [format %g $period] [format %g $stop] 8.5n 20p
 linearize v(qa) v(qb) v(p) v(n)
 let vin_mv = 1000 * (v(p) - v(n))
 set wr_singlescale
@@ -114,8 +115,8 @@ proc ramp_offsets {name code_a code_b ramp_mv strobes} {
 
 # Offset before trim, averaged over the two middle codes
 puts "trim: ramp at codes 0111 and 1000"
-set low [ramp_offsets ramp_0111 7 7 64.0 64]
-set high [ramp_offsets ramp_1000 8 8 64.0 64]
+set low [ramp_offsets ramp_0111 7 7 40.0 81]
+set high [ramp_offsets ramp_1000 8 8 40.0 81]
 set before {}
 foreach a $low b $high slice {A B} {
     set middle [expr {($a + $b) / 2.0}]
@@ -141,7 +142,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
 }
 
 # Residual offset at the codes found
-set after [ramp_offsets ramp_trimmed {*}$codes 16.0 32]
+set after [ramp_offsets ramp_trimmed {*}$codes 8.0 33]
 foreach value $after slice {A B} code $codes {
     puts [format "trim: slice %s residual %.2f mV at code %04b" $slice $value $code]
 }

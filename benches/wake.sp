@@ -2,20 +2,22 @@ estero-subrange wake after a long sleep
 
 .param fs_mhz=80
 .param tclk={1u/fs_mhz} trelease=20n
-.param cold=70 before=4 pause=8000 after=16
+.param cold=70 before=4 pause=8000 clocked=8 after=16
 .param swing=0.3675
 .param asleep={cold+before+2}
 .param awake={asleep+pause}
-.csparam tstop={(awake+after)*tclk}
+.csparam tstop={(awake+clocked+after)*tclk}
 
 .include converter.inc
 
-* Stop the clock after the two rising edges that sleep entry needs, restart it after the pause
+* Stop the clock after the two rising edges that sleep entry needs
 vclk clk_run clk_source pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk} {asleep+1})
-vwake clk_run 0 pulse(0 {vddd} {awake*tclk} 50p 50p {tclk/2-50p} {tclk} {after+1})
 
-* Request sleep a quarter period after a rising edge, release it before the restart
-vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {vddd} {(awake-0.5)*tclk} {vddd} {(awake-0.5)*tclk+100p} 0)
+* Restart it while SLEEP is still high, so clkgen's gating is seen in the sleep current
+vwake clk_run 0 pulse(0 {vddd} {awake*tclk} 50p 50p {tclk/2-50p} {tclk} {clocked+after+1})
+
+* Request sleep a quarter period after a rising edge, release it after the clocked part
+vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {vddd} {(awake+clocked-0.75)*tclk} {vddd} {(awake+clocked-0.75)*tclk+100p} 0)
 
 * Alternate near-full-scale inputs of both signs, changing in the track phase
 vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} 0.2n 100p 100p {tclk-100p} {2*tclk})

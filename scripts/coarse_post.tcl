@@ -1,39 +1,13 @@
 # Coarse bench figures
 
 source [file join [file dirname [info script]] measure thresholds.tcl]
+source [file join [file dirname [info script]] measure offset.tcl]
 
 set columns {time vinp vinn phs phc sp sn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15}
 set common_modes {cm675 0.675 cm725 0.725}
 set skipped_conversions 2
 set latch_delay 8e-9
 set strobe_window 5e-9
-
-# Read the record and check its columns
-proc read_record {path columns} {
-    if {![file readable $path]} {
-        error "record $path cannot be read"
-    }
-    set handle [open $path r]
-    set header [gets $handle]
-    if {[join $header] ne [join $columns]} {
-        close $handle
-        error "record columns are '$header', expected '$columns'"
-    }
-    set rows {}
-    set width [llength $columns]
-    while {[gets $handle line] >= 0} {
-        if {[llength $line] != $width} {
-            close $handle
-            error "record row '$line' has [llength $line] columns, expected $width"
-        }
-        lappend rows $line
-    }
-    close $handle
-    if {[llength $rows] < 2} {
-        error "record $path holds no samples"
-    }
-    return $rows
-}
 
 # Sample every conversion at its sampling edge, before its strobe and after its latch
 proc sample_conversions {rows} {
@@ -89,7 +63,10 @@ set path [file join $folder coarse_record.txt]
 
 if {[catch {
     puts "coarse_post: reading $path"
-    set rows [read_record $path $columns]
+    set rows [offset::read_table $path $columns]
+    if {[llength $rows] < 2} {
+        error "record $path holds no samples"
+    }
     set conversions [sample_conversions $rows]
     puts "coarse_post: [llength $conversions] conversions sampled"
 } message]} {
@@ -139,7 +116,7 @@ foreach {name level} $common_modes {
             incr j
             puts [format "err_%s_j%02d_mv = %.2f" $name $j [expr {1000 * $error}]]
         }
-        puts [format "err_max_%s_mv = %.2f" $name [expr {1000 * abs([measure::worst_error $errors])}]]
+        puts [format "err_max_%s_mv = %.2f" $name [expr {1000 * [offset::worst $errors]}]]
         puts [format "step_%s_mv = %.2f" $name [expr {1000 * [tcl::mathfunc::max {*}$steps]}]]
     } message]} {
         puts stderr "coarse_post: at $level V common mode, $message"

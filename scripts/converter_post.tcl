@@ -147,16 +147,22 @@ switch -- $bench {
         }
         lassign $pause asleep awake
         set wakes [measure::crossings $times [dict get $record sleep] $level fall]
-        if {[llength $wakes] != 1 || [lindex $wakes 0] < $asleep || [lindex $wakes 0] > $awake} {
-            error "SLEEP does not fall once inside the clock pause"
+        if {[llength $wakes] != 1 || [lindex $wakes 0] < $awake} {
+            error "SLEEP does not fall once after the clock pause"
         }
         set reference [lindex $wakes 0]
+        set period [expr {[lindex $edges end] - [lindex $edges end-1]}]
         report sleep_us [expr {($awake - $asleep) * 1e6}] %.2f
 
         # Average the analog current in sleep, less the first and last tenth of the pause
         set margin [expr {($awake - $asleep) / 10.0}]
-        set current [measure::supply_current_ua [pairs $record supply] [expr {$asleep + $margin}] [expr {$awake - $margin}]]
-        report sleep_ua $current %.3f
+        set stopped [measure::supply_current_ua [pairs $record supply] [expr {$asleep + $margin}] [expr {$awake - $margin}]]
+        report sleep_stopped_ua $stopped %.3f
+
+        # Average it again over the clocked part of the sleep
+        set clocked [measure::supply_current_ua [pairs $record supply] [expr {$awake + $period}] [expr {$reference - $period / 4.0}]]
+        report sleep_clocked_ua $clocked %.3f
+        report sleep_ua [expr {max($stopped, $clocked)}] %.3f
 
         # Count the clocks after the wake
         lassign [measure::waveform_lists [pairs $record vin]] vin_times vin_values

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here support.tcl]
 source [file join $here .. scripts measure table.tcl]
 source [file join $here .. scripts measure thresholds.tcl]
+source [file join $here .. scripts measure offset.tcl]
 
 # Compare two lists of numbers element by element
 proc check_list {values expected tolerance what} {
@@ -35,7 +36,7 @@ set ramp [measure::read_table [file join $here cases thresholds_ramp.txt] 5]
 set thresholds [attempt {measure::coarse_thresholds $ramp}]
 check_list $thresholds {-0.045 0.015 0.025} 1e-9 "thresholds at the midpoints of the flips"
 check_list [attempt {measure::threshold_errors $thresholds}] {0.005 0.015 -0.025} 1e-9 "errors against -50, 0 and +50 mV"
-check_near [attempt {measure::worst_error [measure::threshold_errors $thresholds]}] -0.025 1e-9 "worst error keeps its sign"
+check_near [attempt {offset::worst [measure::threshold_errors $thresholds]}] 0.025 1e-9 "worst error is comparator 3 by size"
 
 puts "test_thresholds: order of the records"
 set falling {}
@@ -47,10 +48,17 @@ foreach record [lreverse $ramp] {
 check_list [attempt {measure::coarse_thresholds $falling}] {-0.045 0.015 0.025} 1e-9 "falling ramp gives the same thresholds"
 
 puts "test_thresholds: worst error in both orders"
-check_near [attempt {measure::worst_error {0.004 -0.012}}] -0.012 1e-12 "small then large"
-check_near [attempt {measure::worst_error {-0.012 0.004}}] -0.012 1e-12 "large then small"
-check_near [attempt {measure::worst_error {-0.003 0.02 0.001}}] 0.02 1e-12 "positive worst in the middle"
-check_near [attempt {measure::worst_error {0.0 0.0}}] 0.0 1e-12 "no error"
+set reversed [lreverse $ramp]
+set mirrored {}
+set index 0
+foreach record $reversed {
+    lassign $record - vin q1 q2 q3
+    lappend mirrored [list $index [expr {-$vin}] [expr {1 - $q3}] [expr {1 - $q2}] [expr {1 - $q1}]]
+    incr index
+}
+set mirrored_thresholds [attempt {measure::coarse_thresholds $mirrored}]
+check_list $mirrored_thresholds {-0.025 -0.015 0.045} 1e-9 "mirrored ramp puts the large error first"
+check_near [attempt {offset::worst [measure::threshold_errors $mirrored_thresholds]}] 0.025 1e-9 "worst error found first in the list"
 
 puts "test_thresholds: one glitch near a threshold"
 set glitch [lreplace $ramp 8 8 {8 -0.020 1 1 0}]
@@ -84,8 +92,7 @@ check_error {measure::coarse_thresholds [lreplace $ramp 4 4 {4 -0.06 0 0.5 0}]} 
 check_error {measure::coarse_thresholds [lreplace $ramp 4 4 {2 -0.06 0 0 0}]} "indices that do not increase"
 check_error {measure::coarse_thresholds [lreplace $ramp 4 4 {4 abc 0 0 0}]} "input that is not a number"
 check_error {measure::threshold_errors {}} "no thresholds"
-check_error {measure::worst_error {}} "no errors"
-check_error {measure::worst_error {0.01 x}} "error that is not a number"
+check_error {measure::threshold_errors {0.01 x}} "threshold that is not a number"
 check_error {measure::read_table [file join $here cases thresholds_garbled.txt] 5} "garbled case file"
 check_error {measure::read_table [file join $here cases no_such_file.txt] 5} "missing case file"
 

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -600 -260 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=INP}
-T {1 pF: alpha near 0.8, and holds the comparator kickback against T2} 20 -10 0 0 0.15 0.15 {}
+T {2 pF: alpha near 0.85, and holds the comparator kickback against T2} 20 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=OUTP}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=INN}

@@ -4,187 +4,204 @@ K {}
 V {}
 S {}
 E {}
-T {Coarse comparator} 0 -200 0 0 0.6 0.6 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=SP}
-C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=SN}
-C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=RP1}
-C {devices/ipin.sym} -300 90 0 0 {name=p4 lab=RP2}
-C {devices/ipin.sym} -300 120 0 0 {name=p5 lab=RP3}
-C {devices/ipin.sym} -300 150 0 0 {name=p6 lab=RP4}
-C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=RN1}
-C {devices/ipin.sym} -300 210 0 0 {name=p8 lab=RN2}
-C {devices/ipin.sym} -300 240 0 0 {name=p9 lab=RN3}
-C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=RN4}
-C {devices/ipin.sym} -300 300 0 0 {name=p11 lab=PHC}
-C {devices/opin.sym} -300 330 0 0 {name=p12 lab=OUTP}
-C {devices/opin.sym} -300 360 0 0 {name=p13 lab=OUTN}
-C {devices/iopin.sym} -300 390 0 0 {name=p14 lab=VDD}
-C {devices/iopin.sym} -300 420 0 0 {name=p15 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MIP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 160 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIP4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l13 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l15 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1060 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MIP5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l18 sig_type=std_logic lab=RP1}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l19 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1360 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MIP6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=RP2}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MIP7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 170 0 1 {name=l25 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l26 sig_type=std_logic lab=RP3}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l27 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 160 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MIP8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l29 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=RP4}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l31 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 460 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l33 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l35 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 720 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 760 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l37 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l38 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l39 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1060 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MIN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l41 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l42 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l43 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1360 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MIN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l45 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l46 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l47 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1620 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1660 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MIN5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 370 0 1 {name=l49 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 80 400 0 0 {name=l50 sig_type=std_logic lab=RN1}
-C {devices/lab_pin.sym} 120 430 0 1 {name=l51 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 120 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 160 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MIN6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l53 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l54 sig_type=std_logic lab=RN2}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l55 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 460 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MIN7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l57 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l58 sig_type=std_logic lab=RN3}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l59 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 720 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 760 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MIN8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l61 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l62 sig_type=std_logic lab=RN4}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l63 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {unit gate, 4 units form the 1 um2 signal gate, same L keeps the gm ratio} 1060 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MTAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 370 0 1 {name=l65 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l66 sig_type=std_logic lab=PHC}
-C {devices/lab_pin.sym} 1320 430 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {narrow tail stretches integration for first-stage gain} 1360 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l69 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l70 sig_type=std_logic lab=PHC}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {precharge first-stage output in 1 ns at ss} 1660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 630 0 1 {name=l73 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 80 600 0 0 {name=l74 sig_type=std_logic lab=PHC}
-C {devices/lab_pin.sym} 120 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {precharge first-stage output in 1 ns at ss} 160 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l77 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l78 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {0.4 um2: second-stage offset divided by a first-stage gain near 2.5} 460 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MHN l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 1 {name=l81 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l82 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 720 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {0.4 um2: second-stage offset divided by a first-stage gain near 2.5} 760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MLNP l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l85 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l86 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {0.32 um2 keeps latch offset at the input near 4 mV} 1060 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MLNN l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l89 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l90 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {0.32 um2 keeps latch offset at the input near 4 mV} 1360 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MLPP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l93 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l94 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l95 sig_type=std_logic lab=TOP}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {0.3 um2 for matching, long L also limits crowbar current} 1660 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 800 0 0 {name=MLPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l97 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l98 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l99 sig_type=std_logic lab=TOP}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {0.3 um2 for matching, long L also limits crowbar current} 160 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MTOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l101 sig_type=std_logic lab=TOP}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l102 sig_type=std_logic lab=PHCB}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {second-stage tail, limits crowbar while first stage integrates} 460 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MCKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 1 {name=l105 sig_type=std_logic lab=PHCB}
-C {devices/lab_pin.sym} 680 800 0 0 {name=l106 sig_type=std_logic lab=PHC}
-C {devices/lab_pin.sym} 720 830 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 800 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {local strobe inverter drives second-stage tail} 760 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MCKP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l109 sig_type=std_logic lab=PHCB}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l110 sig_type=std_logic lab=PHC}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {local strobe inverter drives second-stage tail} 1060 845 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=SP}
+C {devices/ipin.sym} -600 -380 0 0 {name=p2 lab=SN}
+C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=RP1}
+C {devices/ipin.sym} -600 -340 0 0 {name=p4 lab=RP2}
+C {devices/ipin.sym} -600 -320 0 0 {name=p5 lab=RP3}
+C {devices/ipin.sym} -600 -300 0 0 {name=p6 lab=RP4}
+C {devices/ipin.sym} -600 -280 0 0 {name=p7 lab=RN1}
+C {devices/ipin.sym} -600 -260 0 0 {name=p8 lab=RN2}
+C {devices/ipin.sym} -600 -240 0 0 {name=p9 lab=RN3}
+C {devices/ipin.sym} -600 -220 0 0 {name=p10 lab=RN4}
+C {devices/ipin.sym} -600 -200 0 0 {name=p11 lab=PHC}
+C {devices/opin.sym} -600 -180 0 0 {name=p12 lab=OUTP}
+C {devices/opin.sym} -600 -160 0 0 {name=p13 lab=OUTN}
+C {devices/iopin.sym} -600 -140 0 0 {name=p14 lab=VDD}
+C {devices/iopin.sym} -600 -120 0 0 {name=p15 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIP1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=XP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=SP}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 30 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIP2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=XP}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=SP}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 330 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIP3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=XP}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=SP}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 630 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MIP4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=XP}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=SP}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 930 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIP5 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XP}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=RP1}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
+T {reference unit, same size as a signal unit} 1230 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MIP6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=XP}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=RP2}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
+T {reference unit, same size as a signal unit} 1530 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MIP7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=XP}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=RP3}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
+T {reference unit, same size as a signal unit} 1830 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MIP8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=XP}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l31 lab=RP4}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
+T {reference unit, same size as a signal unit} 2130 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=XN}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l35 lab=SN}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 30 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MIN2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l37 lab=XN}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l39 lab=SN}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l40 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 330 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MIN3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l41 lab=XN}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l43 lab=SN}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 630 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MIN4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l45 lab=XN}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l47 lab=SN}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l48 lab=VSS}
+T {signal unit, four make the 1 um2 signal gate} 930 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MIN5 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l49 lab=XN}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l51 lab=RN1}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l52 lab=VSS}
+T {reference unit, same size as a signal unit} 1230 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MIN6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l53 lab=XN}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l55 lab=RN2}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l56 lab=VSS}
+T {reference unit, same size as a signal unit} 1530 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MIN7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l57 lab=XN}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l59 lab=RN3}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l60 lab=VSS}
+T {reference unit, same size as a signal unit} 1830 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MIN8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l61 lab=XN}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l63 lab=RN4}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l64 lab=VSS}
+T {reference unit, same size as a signal unit} 2130 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l65 lab=FP}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l66 lab=XP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l67 lab=PHC}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l68 lab=VSS}
+T {drain switch: sources stay at VSS, channels formed through reset} 30 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l69 lab=FN}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l70 lab=XN}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l71 lab=PHC}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l72 lab=VSS}
+T {drain switch, matched to MSP} 330 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDP l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l73 lab=PHCB}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l74 lab=PHCB}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l75 lab=SP}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l76 lab=VSS}
+T {dummy of a third of the signal area, cancels the triode-to-saturation kick} 630 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MDN l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l77 lab=PHCB}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l78 lab=PHCB}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l79 lab=SN}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l80 lab=VSS}
+T {dummy, matched to MDP} 930 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l81 lab=FP}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l83 lab=PHC}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l84 lab=VDD}
+T {precharge first-stage output and drain switch junction} 1230 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l85 lab=FN}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l87 lab=PHC}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l88 lab=VDD}
+T {precharge first-stage output and drain switch junction} 1530 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l89 lab=OUTP}
+C {devices/lab_pin.sym} 20 680 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l91 lab=FP}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l92 lab=VSS}
+T {0.4 um2: second-stage offset divided by the first-stage gain} 30 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 650 0 0 {name=MHN l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 620 0 0 {name=l93 lab=OUTN}
+C {devices/lab_pin.sym} 320 680 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l95 lab=FN}
+C {devices/lab_pin.sym} 320 650 0 0 {name=l96 lab=VSS}
+T {0.4 um2: second-stage offset divided by the first-stage gain} 330 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MLNP l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 620 0 0 {name=l97 lab=OUTP}
+C {devices/lab_pin.sym} 620 680 0 0 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l99 lab=OUTN}
+C {devices/lab_pin.sym} 620 650 0 0 {name=l100 lab=VSS}
+T {0.32 um2 keeps the latch offset at the input near 4 mV} 630 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 650 0 0 {name=MLNN l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 620 0 0 {name=l101 lab=OUTN}
+C {devices/lab_pin.sym} 920 680 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 880 650 0 0 {name=l103 lab=OUTP}
+C {devices/lab_pin.sym} 920 650 0 0 {name=l104 lab=VSS}
+T {0.32 um2 keeps the latch offset at the input near 4 mV} 930 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MLPP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l105 lab=OUTP}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l106 lab=TOP}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l107 lab=OUTN}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l108 lab=VDD}
+T {0.3 um2 for matching, long L limits crowbar current} 1230 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 650 0 0 {name=MLPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 680 0 0 {name=l109 lab=OUTN}
+C {devices/lab_pin.sym} 1520 620 0 0 {name=l110 lab=TOP}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l111 lab=OUTP}
+C {devices/lab_pin.sym} 1520 650 0 0 {name=l112 lab=VDD}
+T {0.3 um2 for matching, long L limits crowbar current} 1530 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MTOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l113 lab=TOP}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l115 lab=PHCB}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l116 lab=VDD}
+T {second-stage tail, off in reset} 30 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MCKN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 0 {name=l117 lab=PHCB}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l119 lab=PHC}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l120 lab=VSS}
+T {local strobe inverter, drives tail and dummies} 330 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MCKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l121 lab=PHCB}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l123 lab=PHC}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l124 lab=VDD}
+T {local strobe inverter, drives tail and dummies} 630 890 0 0 0.15 0.15 {}

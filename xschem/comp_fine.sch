@@ -143,18 +143,18 @@ C {devices/lab_pin.sym} 80 600 0 0 {name=l74 sig_type=std_logic lab=PHF}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {precharge first-stage output in 1 ns at ss} 160 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MHP l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l77 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l78 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {0.4 um2: second-stage offset divided by a first-stage gain near 2.5} 460 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MHN l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.32 um2: second-stage offset divided by a first-stage gain near 2.5} 460 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MHN l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l81 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l82 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {0.4 um2: second-stage offset divided by a first-stage gain near 2.5} 760 645 0 0 0.2 0.2 {}
+T {0.32 um2: second-stage offset divided by a first-stage gain near 2.5} 760 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MLNP l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l85 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l86 sig_type=std_logic lab=LN}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 380 1000 0 0 {name=l126 sig_type=std_logic lab=TRIMB0}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {same drive as the inverted line} 460 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MCWN0 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MCWN0 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l129 sig_type=std_logic lab=TRIMB0}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l130 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l131 sig_type=std_logic lab=TRIMB0}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 980 1000 0 0 {name=l134 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l135 sig_type=std_logic lab=TRIMD0}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {minimum width, pairs with the wide capacitor} 1060 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MCWP0 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MCWP0 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 970 0 1 {name=l137 sig_type=std_logic lab=TRIMD0}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l138 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1320 1030 0 1 {name=l139 sig_type=std_logic lab=TRIMD0}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=l158 sig_type=std_logic lab=TRIMB1}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l159 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {same drive as the inverted line} 1060 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MCWN1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MCWN1 l=0.13u w=0.51u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 1 {name=l161 sig_type=std_logic lab=TRIMB1}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l162 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l163 sig_type=std_logic lab=TRIMB1}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l166 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l167 sig_type=std_logic lab=TRIMD1}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {minimum width, pairs with the wide capacitor} 1660 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MCWP1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MCWP1 l=0.13u w=0.51u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1370 0 1 {name=l169 sig_type=std_logic lab=TRIMD1}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=l170 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 120 1430 0 1 {name=l171 sig_type=std_logic lab=TRIMD1}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1580 1400 0 0 {name=l190 sig_type=std_logic lab=TRIMB2}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=l191 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 1400 0 1 {name=l192 sig_type=std_logic lab=VDD}
 T {same drive as the inverted line} 1660 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MCWN2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MCWN2 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1570 0 1 {name=l193 sig_type=std_logic lab=TRIMB2}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l194 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 120 1630 0 1 {name=l195 sig_type=std_logic lab=TRIMB2}
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 380 1600 0 0 {name=l198 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 420 1630 0 1 {name=l199 sig_type=std_logic lab=TRIMD2}
 C {devices/lab_pin.sym} 420 1600 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {minimum width, pairs with the wide capacitor} 460 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MCWP2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MCWP2 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1570 0 1 {name=l201 sig_type=std_logic lab=TRIMD2}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l202 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l203 sig_type=std_logic lab=TRIMD2}
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=l222 sig_type=std_logic lab=TRIMB3}
 C {devices/lab_pin.sym} 420 1770 0 1 {name=l223 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {same drive as the inverted line} 460 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=MCWN3 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=MCWN3 l=0.13u w=1.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1770 0 1 {name=l225 sig_type=std_logic lab=TRIMB3}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l226 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 720 1830 0 1 {name=l227 sig_type=std_logic lab=TRIMB3}
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 980 1800 0 0 {name=l230 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1020 1830 0 1 {name=l231 sig_type=std_logic lab=TRIMD3}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l232 sig_type=std_logic lab=VSS}
 T {minimum width, pairs with the wide capacitor} 1060 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MCWP3 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MCWP3 l=0.13u w=1.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1770 0 1 {name=l233 sig_type=std_logic lab=TRIMD3}
 C {devices/lab_pin.sym} 1280 1800 0 0 {name=l234 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1320 1830 0 1 {name=l235 sig_type=std_logic lab=TRIMD3}

@@ -152,21 +152,6 @@ proc measure::threshold_errors {thresholds} {
     return $errors
 }
 
-# Return the largest error by size, keeping its sign
-proc measure::worst_error {errors} {
-    if {[llength $errors] == 0} {
-        error "no errors to compare"
-    }
-    set worst 0.0
-    foreach error $errors {
-        set error [number $error "threshold error"]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
-    }
-    return $worst
-}
-
 # Return the least-squares slope of {x y} pairs
 proc measure::slope {pairs} {
     if {[llength $pairs] < 2} {

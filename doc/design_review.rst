@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan.
+Each finding below gives the failing case, its severity, the fix that the plan carries, and the
+test or run in this project that covers it. A run named here is a bench of
+``signoff/estero.toml`` (``signoff sim signoff/estero.toml BENCH --corner C`` runs one) or a test
+under ``tests/`` (``sh tests/run.sh`` runs them all). Where the covering part is not built yet,
+the row of ``signoff/pending`` that keeps it open is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At codes 0 and 15 the four top plates draw about 0.46 pC from VREFC at PHD. On 20 pF
+       that dips VREFC by 23 mV and moves both residues 0.8 LSB at the end codes.
+     - serious
+     - At least 200 pF on VREFC at the drivers, no static load. Each cdac cell carries 25 pF
+       of MIM and 25 pF of thick-oxide gate.
+     - ``cdac`` bench prints ``vrefc_dip_k0_mv``, ``_k8_`` and ``_k15_``; ``ramp`` and
+       ``sine`` at ff (rows ramp_codes, convert).
+   * - R2
+     - A threshold scales with the ratio of signal and reference overdrives, so an input
+       common mode of 0.675 V moves comparator 1 by about 50 mV.
+     - serious
+     - coarse_front samples on its own capacitors and resets the comparator side to T2.
+     - ``coarse`` bench prints every threshold error at input common modes of 0.675 and
+       0.725 V at every corner.
+   * - R3
+     - Coarse gates on a floating CDAC plate take channel charge at PHC (6 % gain loss) and
+       their capacitance moves against the MIM over the corners.
+     - serious
+     - Coarse comparators on coarse_front, ladder span scaled by the simulated attenuation,
+       MOS share of a top plate under 6 %.
+     - ``coarse`` bench; ``cdac`` bench prints ``mos_share_ap_pct`` and the other three
+       plates; ``ramp`` at ss and ff.
+   * - R4
+     - Coarse latches released on the controller's sampling edge; at ff a late flop reads
+       the track state.
+     - serious
+     - Coarse latches hold from PHD to PHD, fine latches from PHF to PHF, unit drivers hold
+       the track state while PHD is low, the controller counts ones.
+     - ``sine`` at ff (row convert); ``tests/tb_estero_ctrl.sv``; flow_hold stays in
+       ``signoff/pending`` until the flow script exists.
+   * - R5
+     - The top plate lags the pin by 0.29 to 0.44 ns, 2 to 3.5 LSB near Nyquist.
+     - serious
+     - The sine bench fits one pure track-path delay per run and prints it.
+     - ``tests/test_delay.tcl``; ``sine`` prints ``delay_ps`` (row convert_tt).
+   * - R6
+     - After a wake the held VREF cannot carry the 100 uA ladder; the taps charge up at sleep
+       entry if only one end opens.
+     - serious
+     - Separate VREFC and VREFL buffers with held bias, ladder open at both ends, LADEN one
+       clock after EN at a wake and one before it at sleep entry.
+     - ``wake`` bench: a sleep of 100 us, ``vrefc_wake_v`` and ``vrefc_drop_mv`` at the first
+       valid code, at every corner (row wake).
+   * - R7
+     - SLEEP during the cold start leaves partial trim codes and flags codes 9 LSB off.
+     - serious
+     - SLEEP is ignored until VALID has risen once after reset.
+     - ``tests/tb_estero_ctrl.sv`` case with SLEEP during calibration.
+   * - R8
+     - An offset-binary trim with a zero level lets the search stop a full step away.
+     - minor
+     - Steered binary trim with levels of +/-0.5 to +/-7.5 steps, step sized at ff.
+     - ``trim`` bench (row trim_residual); ``tests/tb_estero_ctrl.sv`` cases at plus and
+       minus 0.4 steps.
+   * - R9
+     - If EN gates only the strobes, clkgen's chains toggle in sleep (21 uA at ff).
+     - minor
+     - CLK gated by EN at the clkgen input.
+     - ``wake`` bench runs CLK for 8 clocks inside the sleep and prints
+       ``sleep_clocked_ua`` beside ``sleep_stopped_ua`` (row sleep_current at ff).
+   * - R10
+     - The power table missed the CDAC charge.
+     - minor
+     - Power table updated.
+     - ``sine`` prints ``analog_mw`` (row power at tt).
+   * - R11
+     - Whole-converter decks estimated at 16 CPU minutes each.
+     - minor
+     - One clock of the full netlist is timed first, the cold start is kept short.
+     - CPU times of every whole-converter run are recorded in ``doc/runs.rst``.
+
+Second reading of the plan
+--------------------------
+
+A later reading found four more cases. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - #
+     - Case
+     - Outcome
+     - Test or run
+   * - W1
+     - The wake row could pass on the VALID flag alone while the first codes after a wake
+       are wrong, for example after VREFC has leaked in sleep.
+     - Fixed in the bench: near-full-scale inputs of both signs follow the wake, and the
+       count runs to the first valid code from which every code is within one code.
+       VALID on a wrong code is counted apart.
+     - ``wake`` prints ``wake_clocks`` and ``wake_wrong_valid``; the project goal bounds
+       ``wake_wrong_valid`` at 0.
+   * - W2
+     - Short wakes never release HOLD, so the band-gap hold node is never refreshed and its
+       droop adds up over many sleeps.
+     - Fixed in the controller: after a wake, sleep entry waits until HOLD has been released
+       and the hold node refreshed (100 clocks).
+     - ``tests/tb_estero_ctrl.sv`` case with repeated 40-clock wakes.
+   * - W3
+     - The trim search ends on the level below the crossing, up to a full step away.
+     - Holds. The step is sized so that a full step plus noise stays under 4 mV at ff.
+     - ``trim`` bench (row trim_residual); ``tests/tb_estero_ctrl.sv`` prints the
+       residuals at plus and minus 0.4 steps.
+   * - W4
+     - A receiver that stops CLK together with SLEEP leaves EN and LADEN high in sleep.
+     - Fixed in the user guide: two rising CLK edges must follow SLEEP before CLK stops.
+     - ``wake`` stops CLK after exactly those two edges.
