@@ -1,8 +1,10 @@
 estero-subrange CDAC reference dip and top-plate MOS share
 
 .param tclk=12.5n
+.param first=100
 .include $ROOT/build/netlist/cdac.spice
 .include $ROOT/build/netlist/refgen.spice
+.include $ROOT/build/netlist/ladder.spice
 .include $ROOT/build/netlist/bootswitch.spice
 .include $ROOT/build/netlist/calshort.spice
 .include $ROOT/build/netlist/comp_fine.spice
@@ -21,10 +23,11 @@ estero-subrange CDAC reference dip and top-plate MOS share
 vdd vdd 0 pwl(0 0 5n {vdd})
 vbench vbench 0 pwl(0 0 5n {vdd})
 
-* Run the clock through a kit buffer
+* Run the clock through a kit buffer, gated until the reference has settled
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 xbclk clk clk_source vbench 0 sg13g2_buf_2
-xclk clk vdd phs phc phd phf vdd 0 clkgen
+vclken clken 0 pwl(0 0 {first*tclk} 0 {first*tclk+100p} {vdd})
+xclk clk clken phs phc phd phf vdd 0 clkgen
 
 * Hold the inputs at the common mode through 50 ohm
 vin in_source 0 0.70
@@ -36,49 +39,49 @@ xcp cp 0 cparasitic c=500f
 xcn cn 0 cparasitic c=500f
 
 * Step the coarse code through 0, 8 and 15, changing it in the track phase
-vq1 q1_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq1 q1_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq1 q1 q1_source vbench 0 sg13g2_buf_1
 xbqb1 qb1 q1 vbench 0 sg13g2_inv_1
-vq2 q2_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq2 q2_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq2 q2 q2_source vbench 0 sg13g2_buf_1
 xbqb2 qb2 q2 vbench 0 sg13g2_inv_1
-vq3 q3_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq3 q3_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq3 q3 q3_source vbench 0 sg13g2_buf_1
 xbqb3 qb3 q3 vbench 0 sg13g2_inv_1
-vq4 q4_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq4 q4_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq4 q4 q4_source vbench 0 sg13g2_buf_1
 xbqb4 qb4 q4 vbench 0 sg13g2_inv_1
-vq5 q5_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq5 q5_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq5 q5 q5_source vbench 0 sg13g2_buf_1
 xbqb5 qb5 q5 vbench 0 sg13g2_inv_1
-vq6 q6_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq6 q6_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq6 q6 q6_source vbench 0 sg13g2_buf_1
 xbqb6 qb6 q6 vbench 0 sg13g2_inv_1
-vq7 q7_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq7 q7_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq7 q7 q7_source vbench 0 sg13g2_buf_1
 xbqb7 qb7 q7 vbench 0 sg13g2_inv_1
-vq8 q8_source 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk+100p} {vdd})
+vq8 q8_source 0 pwl(0 0 {(first+8.25)*tclk} 0 {(first+8.25)*tclk+100p} {vdd})
 xbq8 q8 q8_source vbench 0 sg13g2_buf_1
 xbqb8 qb8 q8 vbench 0 sg13g2_inv_1
-vq9 q9_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq9 q9_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq9 q9 q9_source vbench 0 sg13g2_buf_1
 xbqb9 qb9 q9 vbench 0 sg13g2_inv_1
-vq10 q10_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq10 q10_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq10 q10 q10_source vbench 0 sg13g2_buf_1
 xbqb10 qb10 q10 vbench 0 sg13g2_inv_1
-vq11 q11_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq11 q11_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq11 q11 q11_source vbench 0 sg13g2_buf_1
 xbqb11 qb11 q11 vbench 0 sg13g2_inv_1
-vq12 q12_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq12 q12_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq12 q12 q12_source vbench 0 sg13g2_buf_1
 xbqb12 qb12 q12 vbench 0 sg13g2_inv_1
-vq13 q13_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq13 q13_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq13 q13 q13_source vbench 0 sg13g2_buf_1
 xbqb13 qb13 q13 vbench 0 sg13g2_inv_1
-vq14 q14_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq14 q14_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq14 q14 q14_source vbench 0 sg13g2_buf_1
 xbqb14 qb14 q14 vbench 0 sg13g2_inv_1
-vq15 q15_source 0 pwl(0 0 {16.25*tclk} 0 {16.25*tclk+100p} {vdd})
+vq15 q15_source 0 pwl(0 0 {(first+16.25)*tclk} 0 {(first+16.25)*tclk+100p} {vdd})
 xbq15 q15 q15_source vbench 0 sg13g2_buf_1
 xbqb15 qb15 q15 vbench 0 sg13g2_inv_1
 
@@ -88,7 +91,7 @@ xcdacan an qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd
 xcdacbp bp q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 vdd vdd vdd phd 0 vrefc vdd 0 cdac
 xcdacbn bn qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 0 0 vdd phd 0 vrefc vdd 0 cdac
 xref vrefc vrefl vdd 0 vdd 0 refgen
-xrl vrefl 0 rppd w=1u l=12u b=0 m=1
+xladder vrefl t0 t1 t2 t3 t4 vdd 0 ladder
 xcal ap an bp bn 0 phs vdd 0 calshort
 
 * Load the plates with the seven fine slices
@@ -100,30 +103,33 @@ xfine7 ap bp bp bp bp bp bp bp an bn bn bn bn bn bn bn 0 vdd vdd vdd phf f7 vdd 
 xfine34 ap an bp bn 0 vdd vdd vdd 0 vdd vdd vdd phf f3 f4 vdd 0 fine_pair
 
 .control
-tran 50p 300n 0 1n uic
+tran 50p 1.55u 0 1n uic
+let ck = 12.5e-9
+let first = 100
 
 * Measure the dip after PHD against VREFC just before it, one conversion a code
-let ck = 12.5e-9
-foreach k 0 8 15
-  if $k = 0
-    let start = 6.5*ck
-  end
-  if $k = 8
-    let start = 14.5*ck
-  end
-  if $k = 15
-    let start = 22.5*ck
-  end
-  meas tran before find v(vrefc) at=$&start
-  let stop = start + 0.5*ck
-  meas tran lowest min v(vrefc) from=$&start to=$&stop
-  let dip = (before - lowest)*1e3
-  echo "vrefc_dip_k$k"_mv = $&dip
-end
+let start = (first + 6.5)*ck
+let stop = start + 0.5*ck
+meas tran before0 find v(vrefc) at=$&start
+meas tran lowest0 min v(vrefc) from=$&start to=$&stop
+let dip = (before0 - lowest0)*1e3
+echo "vrefc_dip_k0_mv = $&dip"
+let start = (first + 14.5)*ck
+let stop = start + 0.5*ck
+meas tran before8 find v(vrefc) at=$&start
+meas tran lowest8 min v(vrefc) from=$&start to=$&stop
+let dip = (before8 - lowest8)*1e3
+echo "vrefc_dip_k8_mv = $&dip"
+let start = (first + 22.5)*ck
+let stop = start + 0.5*ck
+meas tran before15 find v(vrefc) at=$&start
+meas tran lowest15 min v(vrefc) from=$&start to=$&stop
+let dip = (before15 - lowest15)*1e3
+echo "vrefc_dip_k15_mv = $&dip"
 
 * Find each plate's capacitance from its step at code 0, in units of Cu
-let t_track = 6.56*ck
-let t_held = 6.9*ck
+let t_track = (first + 6.56)*ck
+let t_held = (first + 6.9)*ck
 meas tran vref find v(vrefc) at=$&t_held
 meas tran ap0 find v(ap) at=$&t_track
 meas tran ap1 find v(ap) at=$&t_held

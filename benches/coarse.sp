@@ -9,16 +9,17 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=12.5n
-.param step=4m
+.param step=10m
 .param vstart=-0.42
 .param vstop=0.42
 .param cm_low=0.675
 .param cm_high=0.725
 .param settle=4
+.param wake=80
 .param count={(vstop - vstart) / step}
 
 * Set the ramp instants, with sampling edges at period/2 + k*period
-.param ramp1={settle * period}
+.param ramp1={(wake + settle) * period}
 .param end1={ramp1 + count * period}
 .param jump={end1 + period / 2 + 0.5n}
 .param ramp2={end1 + settle * period}
@@ -29,6 +30,9 @@
 * supply and static controls
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+
+* Hold the phases off until the reference has settled
+vclken clken 0 pwl(0 0 {wake * period} 0 {wake * period + 100p} {vdd})
 vladen laden 0 {vdd}
 vhold hold 0 0
 
@@ -48,7 +52,7 @@ xrsourcep vinp_source vinp 0 rppd w=4u l=0.5u b=0 m=1
 xrsourcen vinn_source vinn 0 rppd w=4u l=0.5u b=0 m=1
 
 * clock phases and references
-xclkgen clk en phs phc phd phf vdd 0 clkgen
+xclkgen clk clken phs phc phd phf vdd 0 clkgen
 xrefgen vrefc vrefl en hold vdd 0 refgen
 xladder vrefl t0 t1 t2 t3 t4 laden 0 ladder
 

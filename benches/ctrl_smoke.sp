@@ -30,7 +30,7 @@ xctrl clk rst_n level_low
 + trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0
 + trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0
 + trim7_3 trim7_2 trim7_1 trim7_0
-+ cal en laden hold dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss estero_ctrl_cosim
++ cal en laden hold run dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss estero_ctrl_cosim
 
 * Output buffers and their loads
 xben en_b en vddd vss sg13g2_buf_1
@@ -54,7 +54,7 @@ xcdout1 dout1_b vss cparasitic c=5f
 xbdout0 dout0_b dout0 vddd vss sg13g2_buf_1
 xcdout0 dout0_b vss cparasitic c=5f
 
-.tran 100p 900n
+.tran 100p 1.25u
 
 * Check the reset state
 .meas tran en_reset find v(en_b) at={trelease-2n}
@@ -71,27 +71,27 @@ xcdout0 dout0_b vss cparasitic c=5f
 .meas tran search_clocks param='floor((t_cal_end-t_cal)/tclk+0.5)'
 .meas tran valid_clocks param='floor((t_valid-trelease)/tclk)+1'
 
-* Read three codes after VALID, 3 ns after edges 64, 66 and 68
-.meas tran c1_0 find v(dout0_b) at={first_edge+63*tclk+3n}
-.meas tran c1_1 find v(dout1_b) at={first_edge+63*tclk+3n}
-.meas tran c1_2 find v(dout2_b) at={first_edge+63*tclk+3n}
-.meas tran c1_3 find v(dout3_b) at={first_edge+63*tclk+3n}
-.meas tran c1_4 find v(dout4_b) at={first_edge+63*tclk+3n}
-.meas tran c1_5 find v(dout5_b) at={first_edge+63*tclk+3n}
+* Read three codes after VALID, 3 ns after edges 88, 90 and 92
+.meas tran c1_0 find v(dout0_b) at={first_edge+87*tclk+3n}
+.meas tran c1_1 find v(dout1_b) at={first_edge+87*tclk+3n}
+.meas tran c1_2 find v(dout2_b) at={first_edge+87*tclk+3n}
+.meas tran c1_3 find v(dout3_b) at={first_edge+87*tclk+3n}
+.meas tran c1_4 find v(dout4_b) at={first_edge+87*tclk+3n}
+.meas tran c1_5 find v(dout5_b) at={first_edge+87*tclk+3n}
 .meas tran code1 param='(c1_0>vddd/2)*1+(c1_1>vddd/2)*2+(c1_2>vddd/2)*4+(c1_3>vddd/2)*8+(c1_4>vddd/2)*16+(c1_5>vddd/2)*32'
-.meas tran c2_0 find v(dout0_b) at={first_edge+65*tclk+3n}
-.meas tran c2_1 find v(dout1_b) at={first_edge+65*tclk+3n}
-.meas tran c2_2 find v(dout2_b) at={first_edge+65*tclk+3n}
-.meas tran c2_3 find v(dout3_b) at={first_edge+65*tclk+3n}
-.meas tran c2_4 find v(dout4_b) at={first_edge+65*tclk+3n}
-.meas tran c2_5 find v(dout5_b) at={first_edge+65*tclk+3n}
+.meas tran c2_0 find v(dout0_b) at={first_edge+89*tclk+3n}
+.meas tran c2_1 find v(dout1_b) at={first_edge+89*tclk+3n}
+.meas tran c2_2 find v(dout2_b) at={first_edge+89*tclk+3n}
+.meas tran c2_3 find v(dout3_b) at={first_edge+89*tclk+3n}
+.meas tran c2_4 find v(dout4_b) at={first_edge+89*tclk+3n}
+.meas tran c2_5 find v(dout5_b) at={first_edge+89*tclk+3n}
 .meas tran code2 param='(c2_0>vddd/2)*1+(c2_1>vddd/2)*2+(c2_2>vddd/2)*4+(c2_3>vddd/2)*8+(c2_4>vddd/2)*16+(c2_5>vddd/2)*32'
-.meas tran c3_0 find v(dout0_b) at={first_edge+67*tclk+3n}
-.meas tran c3_1 find v(dout1_b) at={first_edge+67*tclk+3n}
-.meas tran c3_2 find v(dout2_b) at={first_edge+67*tclk+3n}
-.meas tran c3_3 find v(dout3_b) at={first_edge+67*tclk+3n}
-.meas tran c3_4 find v(dout4_b) at={first_edge+67*tclk+3n}
-.meas tran c3_5 find v(dout5_b) at={first_edge+67*tclk+3n}
+.meas tran c3_0 find v(dout0_b) at={first_edge+91*tclk+3n}
+.meas tran c3_1 find v(dout1_b) at={first_edge+91*tclk+3n}
+.meas tran c3_2 find v(dout2_b) at={first_edge+91*tclk+3n}
+.meas tran c3_3 find v(dout3_b) at={first_edge+91*tclk+3n}
+.meas tran c3_4 find v(dout4_b) at={first_edge+91*tclk+3n}
+.meas tran c3_5 find v(dout5_b) at={first_edge+91*tclk+3n}
 .meas tran code3 param='(c3_0>vddd/2)*1+(c3_1>vddd/2)*2+(c3_2>vddd/2)*4+(c3_3>vddd/2)*8+(c3_4>vddd/2)*16+(c3_5>vddd/2)*32'
 .meas tran code_misses param='(code1!=37)+(code2!=37)+(code3!=37)'
 .meas tran reset_high param='(en_reset>0.1*vddd)+(valid_reset>0.1*vddd)'

@@ -3,19 +3,43 @@
 .include ../build/netlist/refgen.spice
 .include ../build/netlist/ladder.spice
 
-* one refgen per loop, each with its real load
-.subckt refgen_loaded vrefc vrefl vdd
+* give floating nodes of the disabled logic a path to ground so that the operating point converges
+.option rshunt=1e12
+
+* one refgen per loop, with the CDAC reserve, a DC load on VREFC and the ladder
+.subckt refgen_loaded vrefc vrefl vdd laden iload=0
 ren vdd en 1k
 vhold hold 0 0
 xref vrefc vrefl en hold vdd 0 refgen
-xlad vrefl t0 t1 t2 t3 t4 en 0 ladder
+xlad vrefl t0 t1 t2 t3 t4 laden 0 ladder
 cload vrefc 0 200p
+iload vrefc 0 {iload}
 .ends
 
 vdd vdd 0 {vdd}
-xcore vrefc1 vrefl1 vdd refgen_loaded
-xbufc vrefc2 vrefl2 vdd refgen_loaded
-xbufl vrefc3 vrefl3 vdd refgen_loaded
+rladen vdd laden 1k
+xcore vrefc1 vrefl1 vdd laden refgen_loaded
+xidle vrefc2 vrefl2 vdd laden refgen_loaded iload=0
+xfull vrefc3 vrefl3 vdd laden refgen_loaded iload=70u
+xladder vrefc4 vrefl4 vdd laden refgen_loaded
+xopen vrefc5 vrefl5 vdd 0 refgen_loaded
+
+* start the operating point from the running state, since the start-up and park logic allow others
+.nodeset v(xcore.xref.vbg)=0.9 v(xcore.xref.hn)=0.9 v(xcore.xref.pg)={vdd-0.55} v(vrefc1)=0.9 v(vrefl1)=0.9
+.nodeset v(xidle.xref.vbg)=0.9 v(xidle.xref.hn)=0.9 v(xidle.xref.pg)={vdd-0.55} v(vrefc2)=0.9 v(vrefl2)=0.9
+.nodeset v(xfull.xref.vbg)=0.9 v(xfull.xref.hn)=0.9 v(xfull.xref.pg)={vdd-0.55} v(vrefc3)=0.9 v(vrefl3)=0.9
+.nodeset v(xladder.xref.vbg)=0.9 v(xladder.xref.hn)=0.9 v(xladder.xref.pg)={vdd-0.55} v(vrefc4)=0.9 v(vrefl4)=0.9
+.nodeset v(xopen.xref.vbg)=0.9 v(xopen.xref.hn)=0.9 v(xopen.xref.pg)={vdd-0.55} v(vrefc5)=0.9 v(vrefl5)=0.9
+.nodeset v(xcore.xref.od)={vdd} v(xcore.xref.chg)=0 v(xcore.xref.chgb)={vdd} v(xcore.xref.park)=0 v(xcore.xref.parkb)={vdd} v(xcore.xref.run)={vdd} v(xcore.xref.runb)=0 v(xcore.xref.rst)=0
+.nodeset v(xidle.xref.od)={vdd} v(xidle.xref.chg)=0 v(xidle.xref.chgb)={vdd} v(xidle.xref.park)=0 v(xidle.xref.parkb)={vdd} v(xidle.xref.run)={vdd} v(xidle.xref.runb)=0 v(xidle.xref.rst)=0
+.nodeset v(xfull.xref.od)={vdd} v(xfull.xref.chg)=0 v(xfull.xref.chgb)={vdd} v(xfull.xref.park)=0 v(xfull.xref.parkb)={vdd} v(xfull.xref.run)={vdd} v(xfull.xref.runb)=0 v(xfull.xref.rst)=0
+.nodeset v(xladder.xref.od)={vdd} v(xladder.xref.chg)=0 v(xladder.xref.chgb)={vdd} v(xladder.xref.park)=0 v(xladder.xref.parkb)={vdd} v(xladder.xref.run)={vdd} v(xladder.xref.runb)=0 v(xladder.xref.rst)=0
+.nodeset v(xopen.xref.od)={vdd} v(xopen.xref.chg)=0 v(xopen.xref.chgb)={vdd} v(xopen.xref.park)=0 v(xopen.xref.parkb)={vdd} v(xopen.xref.run)={vdd} v(xopen.xref.runb)=0 v(xopen.xref.rst)=0
+.nodeset v(xcore.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xcore.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xcore.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xcore.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xcore.xref.vbn)=0.25 v(xcore.xref.gc)={vdd-0.35}
+.nodeset v(xidle.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xidle.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xidle.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xidle.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xidle.xref.vbn)=0.25 v(xidle.xref.gc)={vdd-0.35}
+.nodeset v(xfull.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xfull.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xfull.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xfull.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xfull.xref.vbn)=0.25 v(xfull.xref.gc)={vdd-0.35}
+.nodeset v(xladder.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xladder.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xladder.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xladder.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xladder.xref.vbn)=0.25 v(xladder.xref.gc)={vdd-0.35}
+.nodeset v(xopen.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xopen.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xopen.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xopen.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xopen.xref.vbn)=0.25 v(xopen.xref.gc)={vdd-0.35}
 
 * drive the core amplifier taps differentially
 ccoreb xcore.xref.tb injb 1
@@ -29,43 +53,50 @@ vinja inja 0 dc 0 ac 0.5 180
 bcorea 0 xcore.xref.va i = (ktap * v(xcore.xref.va) - v(xcore.xref.ta)) / (rtop * (1 + 170u * (temper - 27)))
 bcoreb 0 xcore.xref.vb i = (ktap * v(xcore.xref.vb) - v(xcore.xref.tb)) / (rtop * (1 + 170u * (temper - 27)))
 
-* drive each buffer's feedback gate
-cbufc xbufc.xref.fbc injc 1
-vinjc injc 0 dc 0 ac 1
-cbufl xbufl.xref.fbl injl 1
-vinjl injl 0 dc 0 ac 1
+* drive each buffer's feedback gate; the buffers follow HN at unity gain
+cidle xidle.xref.fbc inj 1
+cfull xfull.xref.fbc inj 1
+cladder xladder.xref.fbl inj 1
+copen xopen.xref.fbl inj 1
+vinj inj 0 dc 0 ac 1
 
 .control
 op
 
-* take the divider ratios from the closed-loop operating point
+* take the tap ratio from the closed-loop operating point
 let ktap = v(xcore.xref.ta) / v(xcore.xref.va)
-let betac = v(xbufc.xref.fbc) / v(vrefc2)
-let betal = v(xbufl.xref.fbl) / v(vrefl3)
+set ktap = "$&ktap"
 let vrefc_dc = v(vrefc1)
 let vrefl_dc = v(vrefl1)
-set ktap = "$&ktap"
-set betac = "$&betac"
-set betal = "$&betal"
+let vrefc_full = v(vrefc3)
 echo "vrefc_v = $&vrefc_dc"
 echo "vrefl_v = $&vrefl_dc"
+echo "vrefc_full_v = $&vrefc_full"
 
 ac dec 20 10 1g
 
 * return ratio of each loop, positive at low frequency
 let tcore = -$ktap * (v(xcore.xref.vb) - v(xcore.xref.va)) / (v(xcore.xref.tb) - v(xcore.xref.ta))
-let tbufc = -$betac * v(vrefc2) / v(xbufc.xref.fbc)
-let tbufl = -$betal * v(vrefl3) / v(xbufl.xref.fbl)
+let tidle = -v(vrefc2) / v(xidle.xref.fbc)
+let tfull = -v(vrefc3) / v(xfull.xref.fbc)
+let tladder = -v(vrefl4) / v(xladder.xref.fbl)
+let topen = -v(vrefl5) / v(xopen.xref.fbl)
 let core_db = db(tcore)
 let core_deg = cph(tcore) * 180 / pi
-let bufc_db = db(tbufc)
-let bufc_deg = cph(tbufc) * 180 / pi
-let bufl_db = db(tbufl)
-let bufl_deg = cph(tbufl) * 180 / pi
+let idle_db = db(tidle)
+let idle_deg = cph(tidle) * 180 / pi
+let full_db = db(tfull)
+let full_deg = cph(tfull) * 180 / pi
+let ladder_db = db(tladder)
+let ladder_deg = cph(tladder) * 180 / pi
+let open_db = db(topen)
+let open_deg = cph(topen) * 180 / pi
 set wr_singlescale
 wrdata loop_core.txt core_db core_deg
-wrdata loop_vrefc.txt bufc_db bufc_deg
-wrdata loop_vrefl.txt bufl_db bufl_deg
+wrdata loop_vrefc_idle.txt idle_db idle_deg
+wrdata loop_vrefc_full.txt full_db full_deg
+wrdata loop_vrefl.txt ladder_db ladder_deg
+wrdata loop_vrefl_open.txt open_db open_deg
 .endc
 
 .end

@@ -18,12 +18,13 @@ module estero_ctrl (
   output logic        EN,
   output logic        LADEN,
   output logic        HOLD,
+  output logic        RUN,
   output logic [5:0]  DOUT,
   output logic        VALID
 );
 
   // Set the counts in clocks
-  localparam int START_CLOCKS   = 60;
+  localparam int START_CLOCKS   = 84;
   localparam int WAKE_CLOCKS    = 6;
   localparam int CORE_CLOCKS    = 80;
   localparam int REFRESH_CLOCKS = 20;
@@ -37,6 +38,10 @@ module estero_ctrl (
   // Run the search as late as the start count allows, so the slices are
   // trimmed with their bias and supply settled.
   localparam int SEARCH_START = (START_CLOCKS > SEARCH_CLOCKS + 3) ? START_CLOCKS - SEARCH_CLOCKS : 3;
+
+  // Start the conversion clock three clocks ahead of the search. Conversions
+  // before that would only convert with unsettled references.
+  localparam int RUN_START = SEARCH_START - 4;
 
   localparam logic [2:0] S_START  = 3'd0;
   localparam logic [2:0] S_SEARCH = 3'd1;
@@ -139,6 +144,7 @@ module estero_ctrl (
       EN           <= 1'b0;
       LADEN        <= 1'b0;
       HOLD         <= 1'b0;
+      RUN          <= 1'b0;
       VALID        <= 1'b0;
     end else begin
       if (count != 8'hff) count <= count + 8'd1;
@@ -150,6 +156,7 @@ module estero_ctrl (
         S_START: begin
           EN <= 1'b1;
           if (count >= 8'd1) LADEN <= 1'b1;
+          if (count >= 8'(RUN_START)) RUN <= 1'b1;
           if (count == 8'(SEARCH_START - 1)) begin
             state         <= S_SEARCH;
             CAL           <= 1'b1;
@@ -197,6 +204,7 @@ module estero_ctrl (
 
         S_ENTRY: begin
           EN    <= 1'b0;
+          RUN   <= 1'b0;
           state <= S_ASLEEP;
         end
 
@@ -204,6 +212,7 @@ module estero_ctrl (
           if (!SLEEP) begin
             state     <= S_WAKE;
             EN        <= 1'b1;
+            RUN       <= 1'b1;
             count     <= 8'd1;
             refreshed <= 1'b0;
           end

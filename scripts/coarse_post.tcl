@@ -88,39 +88,54 @@ if {[catch {puts [format "alpha = %.4f" [measure::slope $alpha_points]]} message
 }
 
 foreach {name level} $common_modes {
-    if {[catch {
-        # Split the conversions by input common mode
-        set records {}
-        set steps {}
-        set previous {}
-        foreach conversion $conversions {
-            lassign $conversion index vin cm held bits
-            if {abs($cm - $level) > 0.01} {
-                continue
-            }
-            lappend records [list $index $vin {*}$bits]
-            if {$previous ne {}} {
-                lappend steps [expr {abs($vin - $previous)}]
-            }
+    # Split the conversions by input common mode, dropping those right after the change
+    set records {}
+    set steps {}
+    set previous {}
+    foreach conversion $conversions {
+        lassign $conversion index vin cm held bits
+        if {abs($cm - $level) > 0.01} {
+            set previous {}
+            continue
+        }
+        if {$previous eq {}} {
             set previous $vin
+            set dropped 0
         }
-        if {[llength $records] < 100} {
-            error "only [llength $records] conversions"
+        if {[incr dropped] <= $skipped_conversions} {
+            set previous $vin
+            continue
         }
-        puts "coarse_post: [llength $records] conversions at $level V common mode"
-
-        # Measure the thresholds against the ideal ones
-        set errors [measure::threshold_errors [measure::coarse_thresholds $records]]
-        set j 0
-        foreach error $errors {
-            incr j
-            puts [format "err_%s_j%02d_mv = %.2f" $name $j [expr {1000 * $error}]]
-        }
-        puts [format "err_max_%s_mv = %.2f" $name [expr {1000 * [offset::worst $errors]}]]
-        puts [format "step_%s_mv = %.2f" $name [expr {1000 * [tcl::mathfunc::max {*}$steps]}]]
-    } message]} {
-        puts stderr "coarse_post: at $level V common mode, $message"
-        incr failures
+        lappend records [list $index $vin {*}$bits]
+        lappend steps [expr {abs($vin - $previous)}]
+        set previous $vin
     }
+    if {[llength $records] < 100} {
+        puts stderr "coarse_post: only [llength $records] conversions at $level V common mode"
+        incr failures
+        continue
+    }
+    puts "coarse_post: [llength $records] conversions at $level V common mode"
+    puts [format "step_%s_mv = %.2f" $name [expr {1000 * [tcl::mathfunc::max {*}$steps]}]]
+
+    # Measure each threshold against its ideal value
+    set errors {}
+    set missing 0
+    for {set j 1} {$j <= 15} {incr j} {
+        if {[catch {measure::coarse_threshold $records $j} threshold]} {
+            puts stderr "coarse_post: at $level V common mode, $threshold"
+            incr missing
+            continue
+        }
+        set error [expr {$threshold - [measure::ideal_threshold $j 15]}]
+        lappend errors $error
+        puts [format "err_%s_j%02d_mv = %.2f" $name $j [expr {1000 * $error}]]
+    }
+    if {$missing > 0} {
+        puts stderr "coarse_post: at $level V common mode, $missing of 15 thresholds not found, so no err_max_${name}_mv"
+        incr failures
+        continue
+    }
+    puts [format "err_max_%s_mv = %.2f" $name [expr {1000 * [offset::worst $errors]}]]
 }
 exit [expr {$failures == 0 ? 0 : 1}]

@@ -6,7 +6,7 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 
 # Read each loop written by the loop deck
 set loops {}
-foreach name {core vrefc vrefl} {
+foreach name {core vrefc_idle vrefc_full vrefl vrefl_open} {
     set loop [read_loop_gain [file join $folder loop_$name.txt]]
     set margin [phase_margin {*}$loop]
     puts [format "pm_%s_deg = %.2f" $name $margin]

@@ -1,12 +1,12 @@
 * adc_core: estero-subrange analog core
 
-.subckt adc_core VINP VINN CLK EN LADEN HOLD CAL
+.subckt adc_core VINP VINN CLK EN LADEN HOLD CAL RUN
 + TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0
 + COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15
 + FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 VDD VSS
 
-* clock phases
-xclk CLK EN PHS PHC PHD PHF VDD VSS clkgen
+* clock phases, held off until the controller starts converting
+xclk CLK RUN PHS PHC PHD PHF VDD VSS clkgen
 
 * references
 xref VREFC VREFL EN HOLD VDD VSS refgen

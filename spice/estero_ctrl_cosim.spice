@@ -7,7 +7,7 @@
 + TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM3_3 TRIM3_2
 + TRIM3_1 TRIM3_0 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 TRIM5_3 TRIM5_2
 + TRIM5_1 TRIM5_0 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 TRIM7_3 TRIM7_2
-+ TRIM7_1 TRIM7_0 CAL EN LADEN HOLD DOUT5 DOUT4
++ TRIM7_1 TRIM7_0 CAL EN LADEN HOLD RUN DOUT5 DOUT4
 + DOUT3 DOUT2 DOUT1 DOUT0 VALID VDDD VSS
 
 * Set every bridge and model delay to 10 ps. The XSPICE default of 1 ns each would put
@@ -47,7 +47,7 @@ artl [
 + d_TRIM4_3 d_TRIM4_2 d_TRIM4_1 d_TRIM4_0 d_TRIM5_3 d_TRIM5_2
 + d_TRIM5_1 d_TRIM5_0 d_TRIM6_3 d_TRIM6_2 d_TRIM6_1 d_TRIM6_0
 + d_TRIM7_3 d_TRIM7_2 d_TRIM7_1 d_TRIM7_0 d_CAL d_EN
-+ d_LADEN d_HOLD d_DOUT5 d_DOUT4 d_DOUT3 d_DOUT2
++ d_LADEN d_HOLD d_RUN d_DOUT5 d_DOUT4 d_DOUT3 d_DOUT2
 + d_DOUT1 d_DOUT0 d_VALID
 + ] ctrl_rtl
 
@@ -58,7 +58,7 @@ aout [
 + d_TRIM4_3 d_TRIM4_2 d_TRIM4_1 d_TRIM4_0 d_TRIM5_3 d_TRIM5_2
 + d_TRIM5_1 d_TRIM5_0 d_TRIM6_3 d_TRIM6_2 d_TRIM6_1 d_TRIM6_0
 + d_TRIM7_3 d_TRIM7_2 d_TRIM7_1 d_TRIM7_0 d_CAL d_EN
-+ d_LADEN d_HOLD d_DOUT5 d_DOUT4 d_DOUT3 d_DOUT2
++ d_LADEN d_HOLD d_RUN d_DOUT5 d_DOUT4 d_DOUT3 d_DOUT2
 + d_DOUT1 d_DOUT0 d_VALID
 + ] [
 + %vd(TRIM1_3 VSS) %vd(TRIM1_2 VSS) %vd(TRIM1_1 VSS) %vd(TRIM1_0 VSS)
@@ -68,7 +68,7 @@ aout [
 + %vd(TRIM5_3 VSS) %vd(TRIM5_2 VSS) %vd(TRIM5_1 VSS) %vd(TRIM5_0 VSS)
 + %vd(TRIM6_3 VSS) %vd(TRIM6_2 VSS) %vd(TRIM6_1 VSS) %vd(TRIM6_0 VSS)
 + %vd(TRIM7_3 VSS) %vd(TRIM7_2 VSS) %vd(TRIM7_1 VSS) %vd(TRIM7_0 VSS)
-+ %vd(CAL VSS) %vd(EN VSS) %vd(LADEN VSS) %vd(HOLD VSS)
++ %vd(CAL VSS) %vd(EN VSS) %vd(LADEN VSS) %vd(HOLD VSS) %vd(RUN VSS)
 + %vd(DOUT5 VSS) %vd(DOUT4 VSS) %vd(DOUT3 VSS) %vd(DOUT2 VSS)
 + %vd(DOUT1 VSS) %vd(DOUT0 VSS) %vd(VALID VSS)
 + ] ctrl_out

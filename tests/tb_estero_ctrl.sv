@@ -7,7 +7,7 @@ module tb_estero_ctrl;
   localparam real COARSE_DELAY  = 1.6;
   localparam real FINE_DELAY    = 4.0;
   localparam real SLEEP_NS      = 100_000.0;
-  localparam int  COLD_CLOCKS   = 62;
+  localparam int  COLD_CLOCKS   = 86;
   localparam int  COLD_LIMIT    = 96;
   localparam int  SEARCH_CLOCKS = 16;
   localparam int  WAKE_CLOCKS   = 6;
@@ -22,7 +22,7 @@ module tb_estero_ctrl;
   logic [15:1] COARSE = '0;
   logic [7:1]  FINE = '0;
   wire  [3:0]  TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, TRIM7;
-  wire         CAL, EN, LADEN, HOLD, VALID;
+  wire         CAL, EN, LADEN, HOLD, RUN, VALID;
   wire  [5:0]  DOUT;
 
   estero_ctrl dut (.*);
@@ -52,9 +52,10 @@ module tb_estero_ctrl;
   bit  seen_code [128];
 
   // Output events, as rising edge numbers
-  int  en_rise_at, en_fall_at, laden_rise_at, laden_fall_at;
+  int  en_rise_at, en_fall_at, laden_rise_at, laden_fall_at, run_rise_at;
   int  cal_rise_at, cal_fall_at, valid_rise_at, hold_rise_at, hold_fall_at;
-  bit  en_last, laden_last, cal_last, valid_last, hold_last;
+  bit  en_last, laden_last, cal_last, valid_last, hold_last, run_last;
+  int  run_errors = 0;
 
   // Invariant tallies
   int  unknown_errors = 0;
@@ -106,8 +107,8 @@ module tb_estero_ctrl;
   endfunction
 
   function automatic bit outputs_unknown();
-    logic [43:0] outputs;
-    outputs = {TRIM7, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, CAL, EN, LADEN, HOLD, DOUT, VALID};
+    logic [44:0] outputs;
+    outputs = {TRIM7, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, CAL, EN, LADEN, HOLD, RUN, DOUT, VALID};
     return (^outputs) === 1'bx;
   endfunction
 
@@ -131,7 +132,7 @@ module tb_estero_ctrl;
     logic [7:1] decisions;
     logic [15:1] coarse_bits;
     logic [7:1] fine_bits;
-    if (EN && RST_N) begin
+    if (RUN && RST_N) begin
       index = rise_count % HISTORY;
       sample_taken[index] = 1'b1;
       if (CAL) begin
@@ -199,6 +200,13 @@ module tb_estero_ctrl;
         search_done = 1'b1;
       end
       if (VALID && !valid_last) valid_rise_at = rise_count;
+      if (RUN && !run_last) run_rise_at = rise_count;
+
+      // Keep the conversion clock with EN once the search has started
+      if ((cal_rise_at >= 0 || search_done) && RUN !== EN) begin
+        run_errors++;
+        if (run_errors < 5) $display("FAIL: RUN %b differs from EN %b at edge %0d", RUN, EN, rise_count);
+      end
       if (HOLD && !hold_last) hold_rise_at = rise_count;
       if (!HOLD && hold_last) hold_fall_at = rise_count;
       laden_edges = LADEN ? laden_edges + 1 : 0;
@@ -225,6 +233,7 @@ module tb_estero_ctrl;
       cal_last = CAL;
       valid_last = VALID;
       hold_last = HOLD;
+      run_last = RUN;
     end
   end
 
@@ -240,7 +249,7 @@ module tb_estero_ctrl;
     SLEEP = 1'b0;
     #1;
     check(!outputs_unknown(), "outputs known in reset");
-    check(!EN && !LADEN && !CAL && !VALID && !HOLD && all_trims() == '0, "reset values");
+    check(!EN && !LADEN && !CAL && !VALID && !HOLD && !RUN && all_trims() == '0, "reset values");
     search_done = 1'b0;
     laden_edges = 0;
     for (int i = 0; i < HISTORY; i++) begin
@@ -254,9 +263,10 @@ module tb_estero_ctrl;
     cal_rise_at = -1;
     cal_fall_at = -1;
     valid_rise_at = -1;
+    run_rise_at = -1;
     hold_rise_at = -1;
     hold_fall_at = -1;
-    {en_last, laden_last, cal_last, valid_last, hold_last} = 5'b00000;
+    {en_last, laden_last, cal_last, valid_last, hold_last, run_last} = 6'b000000;
     repeat (3) @(negedge CLK);
     #2 RST_N = 1'b1;
     release_edge = rise_count;
@@ -291,6 +301,8 @@ module tb_estero_ctrl;
     edges(1);
     check(en_rise_at - release_edge == 1, $sformatf("%s: EN rose on edge %0d, expected 1", label, en_rise_at - release_edge));
     check(laden_rise_at - release_edge == 2, $sformatf("%s: LADEN rose on edge %0d, expected 2", label, laden_rise_at - release_edge));
+    check(cal_rise_at - run_rise_at == 3,
+          $sformatf("%s: RUN rose %0d clocks before CAL, expected 3", label, cal_rise_at - run_rise_at));
     check(cal_fall_at - cal_rise_at == SEARCH_CLOCKS,
           $sformatf("%s: CAL high for %0d clocks, expected %0d", label, cal_fall_at - cal_rise_at, SEARCH_CLOCKS));
     check(valid_rise_at - release_edge == COLD_CLOCKS,
@@ -372,7 +384,7 @@ module tb_estero_ctrl;
     apply_reset();
     edges(10);
     SLEEP = 1'b1;
-    edges(45);
+    edges(COLD_CLOCKS - 2 - SEARCH_CLOCKS - 10 + 5);
     check(CAL, "CAL high while SLEEP is requested in the search");
     SLEEP = 1'b0;
     wait_valid(COLD_LIMIT);
@@ -454,6 +466,7 @@ module tb_estero_ctrl;
     // Totals
     check(unknown_errors == 0, $sformatf("%0d edges with an unknown output", unknown_errors));
     check(valid_errors == 0, $sformatf("%0d edges with VALID on a sample that is not good", valid_errors));
+    check(run_errors == 0, $sformatf("%0d edges with RUN apart from EN after the search began", run_errors));
     check(dout_errors == 0, $sformatf("%0d wrong codes under VALID", dout_errors));
     check(dout_checked > 600, $sformatf("%0d codes checked under VALID", dout_checked));
     $display("tb_estero_ctrl: %0d codes checked under VALID", dout_checked);

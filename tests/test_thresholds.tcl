@@ -38,6 +38,13 @@ check_list $thresholds {-0.045 0.015 0.025} 1e-9 "thresholds at the midpoints of
 check_list [attempt {measure::threshold_errors $thresholds}] {0.005 0.015 -0.025} 1e-9 "errors against -50, 0 and +50 mV"
 check_near [attempt {offset::worst [measure::threshold_errors $thresholds]}] 0.025 1e-9 "worst error is comparator 3 by size"
 
+check_near [attempt {measure::coarse_threshold $ramp 2}] 0.015 1e-9 "comparator 2 alone"
+check_near [attempt {measure::ideal_threshold 1 15}] -0.35 1e-12 "comparator 1 of 15 ideally at -350 mV"
+check_near [attempt {measure::ideal_threshold 15 15}] 0.35 1e-12 "comparator 15 of 15 ideally at +350 mV"
+check_error {measure::ideal_threshold 16 15} "comparator 16 of 15"
+check_error {measure::coarse_threshold $ramp 4} "comparator 4 of 3"
+check_error {measure::coarse_threshold $ramp 0} "comparator 0"
+
 puts "test_thresholds: order of the records"
 set falling {}
 set index 0

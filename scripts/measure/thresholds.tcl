@@ -87,67 +87,79 @@ proc measure::best_cut {inputs bits} {
     return [list $best $first $last]
 }
 
-# Return each comparator's threshold as the input at which its decision flips
+# Return comparator j's threshold as the input at which its decision flips
 #
 # A comparator must read 0 below its threshold and 1 above. The threshold is
 # the midpoint of the two inputs on either side of the best cut, or of the
 # whole span where several cuts tie. More than allowed decisions on the wrong
 # side (a dithering, stuck or inverted comparator) is an error.
-proc measure::coarse_thresholds {records {allowed 2}} {
+proc measure::coarse_threshold {records j {allowed 2}} {
     set count [check_decisions $records]
+    if {![string is integer -strict $j] || $j < 1 || $j > $count} {
+        error "no comparator $j among $count"
+    }
     set sorted [lsort -real -index 1 $records]
     set inputs {}
+    set bits {}
+    set inverted {}
     foreach record $sorted {
         lappend inputs [expr {double([lindex $record 1])}]
+        set bit [expr {int([lindex $record [expr {$j + 1}]])}]
+        lappend bits $bit
+        lappend inverted [expr {1 - $bit}]
     }
-    set total [llength $sorted]
     if {[lindex $inputs 0] == [lindex $inputs end]} {
         error "the input does not move"
     }
+    if {[lsearch -exact $bits 0] < 0 || [lsearch -exact $bits 1] < 0} {
+        error "comparator $j never flips between [lindex $inputs 0] and [lindex $inputs end] V"
+    }
 
+    lassign [best_cut $inputs $bits] wrong first last
+    if {$wrong > $allowed} {
+        if {[lindex [best_cut $inputs $inverted] 0] <= $allowed} {
+            error "comparator $j is inverted, it reads 1 below its flip and 0 above"
+        }
+        error "comparator $j: $wrong decisions disagree with any single threshold, at most $allowed allowed"
+    }
+
+    # Take the middle of the tied span
+    set low [expr {([lindex $inputs [expr {$first - 1}]] + [lindex $inputs $first]) / 2.0}]
+    set high [expr {([lindex $inputs [expr {$last - 1}]] + [lindex $inputs $last]) / 2.0}]
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Return every comparator's threshold, failing on the first that has none
+proc measure::coarse_thresholds {records {allowed 2}} {
     set thresholds {}
+    set count [check_decisions $records]
     for {set j 1} {$j <= $count} {incr j} {
-        set bits {}
-        set inverted {}
-        foreach record $sorted {
-            set bit [expr {int([lindex $record [expr {$j + 1}]])}]
-            lappend bits $bit
-            lappend inverted [expr {1 - $bit}]
-        }
-        if {[lsearch -exact $bits 0] < 0 || [lsearch -exact $bits 1] < 0} {
-            error "comparator $j never flips between [lindex $inputs 0] and [lindex $inputs end] V"
-        }
-
-        lassign [best_cut $inputs $bits] wrong first last
-        if {$wrong > $allowed} {
-            if {[lindex [best_cut $inputs $inverted] 0] <= $allowed} {
-                error "comparator $j is inverted, it reads 1 below its flip and 0 above"
-            }
-            error "comparator $j: $wrong decisions disagree with any single threshold, at most $allowed allowed"
-        }
-
-        # Take the middle of the tied span
-        set low [expr {([lindex $inputs [expr {$first - 1}]] + [lindex $inputs $first]) / 2.0}]
-        set high [expr {([lindex $inputs [expr {$last - 1}]] + [lindex $inputs $last]) / 2.0}]
-        lappend thresholds [expr {($low + $high) / 2.0}]
+        lappend thresholds [coarse_threshold $records $j $allowed]
     }
     return $thresholds
 }
 
-# Return each threshold's error against (j - middle) coarse steps, in volts
-proc measure::threshold_errors {thresholds} {
+# Return comparator j's ideal threshold among count, (j - middle) coarse steps
+proc measure::ideal_threshold {j count} {
     variable coarse_step
+    if {![string is integer -strict $j] || ![string is integer -strict $count] || $j < 1 || $j > $count} {
+        error "no comparator $j among $count"
+    }
+    return [expr {($j - ($count + 1) / 2.0) * $coarse_step}]
+}
+
+# Return each threshold's error against its ideal value, in volts
+proc measure::threshold_errors {thresholds} {
     set count [llength $thresholds]
     if {$count == 0} {
         error "no thresholds"
     }
-    set middle [expr {($count + 1) / 2.0}]
     set errors {}
     set j 0
     foreach threshold $thresholds {
         incr j
         set threshold [number $threshold "threshold of comparator $j"]
-        lappend errors [expr {$threshold - ($j - $middle) * $coarse_step}]
+        lappend errors [expr {$threshold - [ideal_threshold $j $count]}]
     }
     return $errors
 }
