@@ -135,20 +135,31 @@ meas tran ap0 find v(ap) at=$&t_track
 meas tran ap1 find v(ap) at=$&t_held
 let total = 8.5*vref/(ap1 - ap0)
 let share = 100*(1 - mim_units/total)
+let worst = share
 echo "mos_share_ap_pct = $&share"
 meas tran an0 find v(an) at=$&t_track
 meas tran an1 find v(an) at=$&t_held
 let total = -8.5*vref/(an1 - an0)
 let share = 100*(1 - mim_units/total)
 echo "mos_share_an_pct = $&share"
+if share > worst
+  let worst = share
+end
 meas tran bp0 find v(bp) at=$&t_track
 meas tran bp1 find v(bp) at=$&t_held
 let total = 6.5*vref/(bp1 - bp0)
 let share = 100*(1 - mim_units/total)
 echo "mos_share_bp_pct = $&share"
+if share > worst
+  let worst = share
+end
 meas tran bn0 find v(bn) at=$&t_track
 meas tran bn1 find v(bn) at=$&t_held
 let total = -6.5*vref/(bn1 - bn0)
 let share = 100*(1 - mim_units/total)
 echo "mos_share_bn_pct = $&share"
+if share > worst
+  let worst = share
+end
+echo "mos_share_max_pct = $&worst"
 .endc

@@ -9,7 +9,7 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=12.5n
-.param step=10m
+.param step=20m
 .param vstart=-0.42
 .param vstop=0.42
 .param cm_low=0.675

@@ -16,6 +16,9 @@
 .include $ROOT/spice/estero_adc.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Relax reltol for the 2,300-transistor runs, which halves their CPU time
+.option reltol=1e-3
+
 * Raise the supplies from zero, so every run starts at power-up
 vdda vdda 0 pwl(0 0 5n {vdd})
 vddd vddd 0 pwl(0 0 5n {vddd})

@@ -6,6 +6,10 @@
 * give floating nodes of the disabled logic a path to ground so that the operating point converges
 .option rshunt=1e12
 
+* allow more Newton iterations; with the default 100 the five copies together miss at tt and the
+* solver drops into the transient fallback, which lands in a wrong state
+.option itl1=400
+
 * one refgen per loop, with the CDAC reserve, a DC load on VREFC and the ladder
 .subckt refgen_loaded vrefc vrefl vdd laden iload=0
 ren vdd en 1k
@@ -37,9 +41,33 @@ xopen vrefc5 vrefl5 vdd 0 refgen_loaded
 .nodeset v(xopen.xref.od)={vdd} v(xopen.xref.chg)=0 v(xopen.xref.chgb)={vdd} v(xopen.xref.park)=0 v(xopen.xref.parkb)={vdd} v(xopen.xref.run)={vdd} v(xopen.xref.runb)=0 v(xopen.xref.rst)=0
 .nodeset v(xcore.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xcore.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xcore.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xcore.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xcore.xref.vbn)=0.25 v(xcore.xref.gc)={vdd-0.35}
 .nodeset v(xidle.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xidle.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xidle.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xidle.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xidle.xref.vbn)=0.25 v(xidle.xref.gc)={vdd-0.35}
-.nodeset v(xfull.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xfull.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xfull.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xfull.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xfull.xref.vbn)=0.25 v(xfull.xref.gc)={vdd-0.35}
+.nodeset v(xfull.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xfull.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xfull.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xfull.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xfull.xref.vbn)=0.25 v(xfull.xref.gc)={vdd-0.5}
 .nodeset v(xladder.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xladder.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xladder.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xladder.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xladder.xref.vbn)=0.25 v(xladder.xref.gc)={vdd-0.35}
 .nodeset v(xopen.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xopen.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xopen.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xopen.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xopen.xref.vbn)=0.25 v(xopen.xref.gc)={vdd-0.35}
+
+* start each buffer gate near its running value; with the ladder off the VREFL pass device
+* carries only the bleed, and without this hint the operating point fails and the transient
+* fallback rails the gate, because the injection capacitor holds FBL at ground
+.nodeset v(xcore.xref.fbc)=0.9 v(xcore.xref.fbl)=0.9 v(xcore.xref.gl)={vdd-0.44} v(xcore.xref.zl)={vdd-0.44} v(xcore.xref.ampl)={vdd-0.44}
+.nodeset v(xidle.xref.fbc)=0.9 v(xidle.xref.fbl)=0.9 v(xidle.xref.gl)={vdd-0.44} v(xidle.xref.zl)={vdd-0.44} v(xidle.xref.ampl)={vdd-0.44}
+.nodeset v(xfull.xref.fbc)=0.9 v(xfull.xref.fbl)=0.9 v(xfull.xref.gl)={vdd-0.44} v(xfull.xref.zl)={vdd-0.44} v(xfull.xref.ampl)={vdd-0.44}
+.nodeset v(xladder.xref.fbc)=0.9 v(xladder.xref.fbl)=0.9 v(xladder.xref.gl)={vdd-0.44} v(xladder.xref.zl)={vdd-0.44} v(xladder.xref.ampl)={vdd-0.44}
+.nodeset v(xopen.xref.fbc)=0.9 v(xopen.xref.fbl)=0.9 v(xopen.xref.gl)={vdd-0.33} v(xopen.xref.zl)={vdd-0.33} v(xopen.xref.ampl)={vdd-0.33}
+
+* tie the disabled ladder's floating nodes to ground through 1 G, since leakage alone leaves
+* the operating point singular; 1 nA at most is far below the bleed
+rleak_ntop xopen.xlad.ntop 0 1g
+rleak_nbot xopen.xlad.nbot 0 1g
+rleak_t0 xopen.t0 0 1g
+rleak_t1 xopen.t1 0 1g
+rleak_t2 xopen.t2 0 1g
+rleak_t3 xopen.t3 0 1g
+rleak_t4 xopen.t4 0 1g
+rleak_c0 xopen.xlad.c0 0 1g
+rleak_c1 xopen.xlad.c1 0 1g
+rleak_c2 xopen.xlad.c2 0 1g
+rleak_c3 xopen.xlad.c3 0 1g
+rleak_c4 xopen.xlad.c4 0 1g
 
 * drive the core amplifier taps differentially
 ccoreb xcore.xref.tb injb 1
@@ -72,6 +100,20 @@ let vrefc_full = v(vrefc3)
 echo "vrefc_v = $&vrefc_dc"
 echo "vrefl_v = $&vrefl_dc"
 echo "vrefc_full_v = $&vrefc_full"
+
+* check that every copy reached the running state, each output within 20 mV of its hold node
+let worst = 0
+foreach copy core idle full ladder open
+  let hold = v(x{$copy}.xref.hn)
+  let worst = max(worst, abs(v(x{$copy}.xref.fbc) - hold))
+  let worst = max(worst, abs(v(x{$copy}.xref.fbl) - hold))
+end
+let worst_mv = worst * 1e3
+echo "op_offset_mv = $&worst_mv"
+if worst > 0.02
+  echo "loop: wrong operating point, no loop data written"
+  quit 1
+end
 
 ac dec 20 10 1g
 

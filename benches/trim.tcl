@@ -115,8 +115,8 @@ proc ramp_offsets {name code_a code_b ramp_mv strobes} {
 
 # Offset before trim, averaged over the two middle codes
 puts "trim: ramp at codes 0111 and 1000"
-set low [ramp_offsets ramp_0111 7 7 40.0 81]
-set high [ramp_offsets ramp_1000 8 8 40.0 81]
+set low [ramp_offsets ramp_0111 7 7 40.0 41]
+set high [ramp_offsets ramp_1000 8 8 40.0 41]
 set before {}
 foreach a $low b $high slice {A B} {
     set middle [expr {($a + $b) / 2.0}]
@@ -142,7 +142,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
 }
 
 # Residual offset at the codes found
-set after [ramp_offsets ramp_trimmed {*}$codes 8.0 33]
+set after [ramp_offsets ramp_trimmed {*}$codes 8.0 17]
 foreach value $after slice {A B} code $codes {
     puts [format "trim: slice %s residual %.2f mV at code %04b" $slice $value $code]
 }

@@ -128,14 +128,14 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l71 lab=PHC}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l72 lab=VSS}
 T {drain switch, matched to MSP} 330 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDP l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l73 lab=PHCB}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l74 lab=PHCB}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l73 lab=PHCD}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l74 lab=PHCD}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l75 lab=SP}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 lab=VSS}
 T {dummy of a third of the signal area, cancels the triode-to-saturation kick} 630 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MDN l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l77 lab=PHCB}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l78 lab=PHCB}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l77 lab=PHCD}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l78 lab=PHCD}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l79 lab=SN}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l80 lab=VSS}
 T {dummy, matched to MDP} 930 390 0 0 0.15 0.15 {}
@@ -198,10 +198,34 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l117 lab=PHCB}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l119 lab=PHC}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l120 lab=VSS}
-T {local strobe inverter, drives tail and dummies} 330 890 0 0 0.15 0.15 {}
+T {local strobe inverter for the tail alone} 330 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MCKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l121 lab=PHCB}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l123 lab=PHC}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l124 lab=VDD}
-T {local strobe inverter, drives tail and dummies} 630 890 0 0 0.15 0.15 {}
+T {local strobe inverter for the tail alone, so the tail turns on early} 630 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MKN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l125 lab=PHCD}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l127 lab=PHC}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l128 lab=VSS}
+T {separate inverter for the dummies, whose channels load it} 930 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l129 lab=PHCD}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l131 lab=PHC}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l132 lab=VDD}
+T {separate inverter for the dummies} 1230 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MFP l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1120 0 0 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} 20 1180 0 0 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l135 lab=FP}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l136 lab=VSS}
+T {20 fF holds FP apart from FN until the second stage has started} 30 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1150 0 0 {name=MFN l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1120 0 0 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 320 1180 0 0 {name=l138 lab=VSS}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l139 lab=FN}
+C {devices/lab_pin.sym} 320 1150 0 0 {name=l140 lab=VSS}
+T {20 fF, matched to MFP} 330 1140 0 0 0.15 0.15 {}

@@ -1,23 +1,0 @@
-estero-subrange sine near Nyquist
-
-.param fs_mhz=80
-.param tclk={1u/fs_mhz} trelease=20n
-.param samples=32 cycles=15 amplitude=0.396
-.param fin={cycles*fs_mhz*1e6/samples}
-.param cold=70
-.csparam tstop={10*tclk}
-
-.include converter.inc
-
-* Run the clock from power-up
-vclk clk_source 0 pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk})
-
-* Drive a full-scale sine in antiphase, hold SLEEP low
-vinp vinp_source 0 sin(0.70 {amplitude/2} {fin})
-vinn vinn_source 0 sin(0.70 {-amplitude/2} {fin})
-vsleep sleep_source 0 0
-
-.control
-tran 100p $&tstop 0 2n uic
-wrdata sine.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n)
-.endc

@@ -1,0 +1,77 @@
+estero-subrange datasheet
+=========================
+
+estero-subrange converts a differential input of 0.8 V peak-to-peak into a 6-bit code at up to
+80 MS/s. It runs from one 1.2 V supply, split into VDDA for the analog core and VDDD for the
+controller and its boundary cells. The full scale is set by an internal band-gap reference, not
+by the supply.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Port
+     - Direction
+     - Function
+   * - VINP, VINN
+     - in
+     - Differential input, common mode 0.70 V +/- 25 mV, 0.8 V peak-to-peak differential full
+       scale. Each pin loads the driver with about 4.6 pF while CLK is high.
+   * - CLK
+     - in
+     - Sample clock. The input is tracked while CLK is high and sampled on its falling edge.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. Hold it low while the supplies rise.
+   * - SLEEP
+     - in
+     - Sleep request, sampled on rising CLK edges and synchronous to CLK. It is ignored until
+       VALID has risen once after reset, and for 100 clocks after each wake, so that the
+       band-gap hold node is refreshed on every wake.
+   * - DOUT[5:0]
+     - out
+     - Output code, straight binary, 0 for the most negative input.
+   * - VALID
+     - out
+     - High while DOUT carries a valid code.
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.08 to 1.32 V. VDDA and VDDD are one supply split for measurement.
+
+Conversion
+----------
+
+The converter takes one sample each CLK period. DOUT and VALID change on the rising CLK edge two
+periods after the sampling edge, so a sample taken on a falling edge appears one and a half
+periods later. The code is DOUT = clip(4k + f - 2, 0, 63), where k is the number of coarse
+comparators that fired and f the number of fine comparators that fired. The fine range spans
+two coarse steps, so a coarse error up to 25 mV costs no code.
+
+Start and calibration
+---------------------
+
+After RST_N rises the controller raises EN at once and closes the ladder one clock later. The
+reference settles while the conversion clock is held off. The controller then starts the clock,
+trims the seven fine comparators with their inputs shorted (four bits each, MSB first, three
+decisions a bit with the majority kept) and raises VALID 86 clocks after the reset release. The
+trim codes are kept through every sleep.
+
+Sleep and wake
+--------------
+
+Sleep is requested with SLEEP high. On the first rising CLK edge that sees it, VALID falls, the
+ladder opens and the band-gap core is isolated from its hold node. On the second edge EN falls,
+which turns off the reference, its buffers, the bootstrap boosters and the clock gate. CLK may
+stop after that second edge, and must not stop before it.
+
+To wake, take SLEEP low and run CLK. EN rises on the first edge, the ladder closes on the second,
+and VALID rises with a valid code within 8 clocks. The band-gap core is reconnected to its hold
+node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the wake.
+
+Specifications
+--------------
+
+SPEC_TABLE

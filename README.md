@@ -1,0 +1,73 @@
+# estero-subrange
+
+estero-subrange is a 6-bit, 80 MS/s subranging ADC IP for IHP SG13G2. It is meant for the
+baseband of a duty-cycled ultra-wideband receiver, which sleeps between packets and needs valid
+codes a few clocks after it wakes. The input is sampled by bootstrapped switches onto two
+capacitive DACs and, at the same instant, onto a small coarse capacitor pair. A 4-bit flash takes
+its 15 thresholds from a five-tap ladder by gate-weighted interpolation, the CDACs subtract the
+coarse interval, and seven fine comparators interpolate between the two CDAC outputs by gate
+weighting, so the fine stage needs no reference. All comparators are double-tail latches. A
+SystemVerilog controller trims the fine comparators at cold start, corrects the redundancy and
+sequences sleep and wake.
+
+```
+VINP/VINN -> bootswitch x2 -> CDAC_a top plates (P,N) ------------------+
+                           -> CDAC_b top plates (P,N) ---------------+  |
+                           -> coarse_front -> comp_coarse x15 <- ladder T0..T4
+                                                   |                 |  |
+                                      coarse_latch x15 -> CDAC unit drivers
+                                                   |                 |  |
+                         comp_fine x7 ((8-i):i gate weights, 4-bit trim) <-+
+                                                   |
+                                     estero_ctrl -> DOUT[5:0], VALID
+refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
+```
+
+## Results
+
+Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
+models (no layout has been extracted yet, and the model-based rows are not built yet). Each
+names the bench of `signoff/estero.toml` that made it. The corners are tt (1.2 V, 27 C),
+ss (1.08 V, -40 C) and ff (1.32 V, 85 C). `doc/runs.rst` lists the run in which each figure was
+taken, with its CPU time.
+
+RESULTS_TABLE
+
+Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
+
+## Set-up on a fresh machine
+
+Two commands do everything. The first builds the netlists and the controller, runs the whole
+converter on a full-scale sine near Nyquist at the typical corner and prints its codes:
+
+    make convert
+
+The second runs the unit tests and then `signoff run` on each configuration in `signoff/`:
+
+    make test
+
+The project needs these tools on the path: ngspice 45 with its Icarus co-simulation bridge,
+xschem, Icarus Verilog, tclsh 8.6, GNU make, and `signoff`, the sign-off command of this
+machine. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+`.ci/run` installs the Debian packages it calls and runs `make test`.
+
+## Using the converter
+
+See `doc/datasheet.rst` for the ports, timing and the rules for sleep and wake. In short, after
+`RST_N` rises the converter gives its first valid code 86 clocks later, and after a wake within
+8 clocks. SLEEP is sampled on rising CLK edges, and CLK must run for two rising edges after
+SLEEP is seen before it may stop.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells, one xschem schematic each |
+| `spice/` | The levels above them: `adc_core`, `estero_adc`, and the controller's co-simulation wrapper |
+| `rtl/` | The controller, `estero_ctrl.sv` |
+| `benches/` | ngspice decks and the trim command bench |
+| `scripts/` | Post-processing of bench records; `scripts/measure/` holds the measurement procedures |
+| `tests/` | Unit tests of the measurement code and the controller's self-checking bench |
+| `signoff/` | The configuration, the locked limits and the list of open items |
+| `doc/` | Datasheet, design review table, design failure notes and run records |
