@@ -118,9 +118,13 @@ A later reading found four more cases. Each was checked against the design as bu
      - ``tests/tb_estero_ctrl.sv`` case with repeated 40-clock wakes.
    * - W3
      - The trim search ends on the level below the crossing, up to a full step away.
-     - Holds. The step is sized so that a full step plus noise stays under 4 mV at ff.
+     - Holds, and is still open. The search ends between zero and one full step below the
+       crossing. The step is 2.7 mV at ff, so a full step plus an estimated 0.7 mV of noise is
+       about 3.4 mV, under the 4 mV limit but not well under it. The trim bench runs the
+       controller's algorithm as a Tcl copy, not the RTL itself, and at ss the 4-bit range
+       covers only 1.9 sigma of the fine offset.
      - ``trim`` bench (row trim_residual); ``tests/tb_estero_ctrl.sv`` prints the
-       residuals at plus and minus 0.4 steps.
+       residuals at plus and minus 0.4 steps; ``signoff/pending`` row trim_rtl_search.
    * - W4
      - A receiver that stops CLK together with SLEEP leaves EN and LADEN high in sleep.
      - Fixed in the user guide: two rising CLK edges must follow SLEEP before CLK stops.

@@ -20,8 +20,9 @@ Fix
   instead of its tail: the input units keep their sources at VSS and their channels formed
   through the reset, so only the move from triode to saturation is left at PHC, and a
   clock-driven dummy of a third of the signal area cancels most of that. PHC now rises after the
-  tie has settled. The 15 thresholds then fell within 30 mV of ideal at tt in a ramp at 20 mV
-  resolution.
+  tie has settled. In a ramp at 20 mV resolution at tt, the 15 comparators then flipped within
+  30 mV of their ideal thresholds. That ramp did not check the sign of each decision, which
+  turned out to be wrong (see the note on the comparator's sign).
 
 Cost
   The tie makes the comparator-side common mode follow T2 - alpha (Vcm - T2) instead of T2

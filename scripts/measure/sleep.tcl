@@ -1,6 +1,6 @@
 # Mean supply current over an interval
 
-source [file join [file dirname [info script]] codes.tcl]
+source [file join [file dirname [info script]] delay.tcl]
 
 namespace eval measure {}
 
@@ -20,22 +20,7 @@ proc measure::supply_current_ua {samples start stop} {
     }
 
     # Check the record
-    set times {}
-    set currents {}
-    set last -Inf
-    foreach sample $samples {
-        if {[llength $sample] != 2} {
-            error "sample '$sample' is not {time current}"
-        }
-        lassign $sample time current
-        set time [number $time "sample time"]
-        if {$time <= $last} {
-            error "sample times must increase, $time follows $last"
-        }
-        lappend times $time
-        lappend currents [number $current "current"]
-        set last $time
-    }
+    lassign [waveform_lists $samples] times currents
     if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
         error "interval $start to $stop is not inside the record [lindex $times 0] to [lindex $times end]"
     }
