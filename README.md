@@ -31,7 +31,23 @@ names the bench of `signoff/estero.toml` that made it. The corners are tt (1.2 V
 ss (1.08 V, -40 C) and ff (1.32 V, 85 C). `doc/runs.rst` lists the run in which each figure was
 taken, with its CPU time.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Sine near Nyquist, code error (sine) | 1 LSB | 7 | run void | 4 | missed |
+| Slow ramp, code error (ramp) | 1 LSB | 2 | run void | 1 | missed at tt |
+| Cold start to first valid code (ramp) | 96 clocks | 134 | run void | 86 | missed at tt |
+| Analog power, 80 MS/s (sine) | 1.2 mW | 0.817 | | | met |
+| Trim residual, 16 samples (trim) | 4 mV | 2.94 worst | | | met on the schematic |
+| Offset before trim, 16 samples (trim) | printed | 9.12 worst | | | |
+| Least phase margin (loop) | 45 deg | 59.7 | 63.2 | 54.9 | met |
+| Reference settling (startup) | 1000 ns | 958 | 879 | 1027 | missed at ff |
+| Wake to first valid code (wake), sleep current at ff (wake) | 8 clocks, 10 uA | see the run's report | | | open |
+| SNDR from the model, model agreement, logic, flow | | not built | | | open |
+
+"Run void" means that ngspice's co-simulation bridge to Icarus reported time reversal and
+signoff discarded the run. The sine deck at tt gave codes from 6 to 57 for a full-scale input,
+which points at a coarse attenuation below the 0.80 that the ladder span assumes; see
+`signoff/pending`.
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
 
