@@ -55,8 +55,22 @@ each bench and corner) while it ran. CPU time is that of the ngspice process of 
      - tt, ss, ff
      - settle_ns 958.1, 878.9, 1026.6
      - under 1 min
+   * - cdac
+     - tt, ss, ff
+     - vrefc_dip_k0_mv 2.30, 1.44, 2.82; vrefc_dip_k15_mv 1.32, 0.31, 2.05; vrefc_dip_k8_mv 0 at
+       every corner and mos_share_max_pct 45.0, 45.7, 47.2, both of which the bench measures
+       wrongly (listed in signoff/pending)
+     - about 12 min
+   * - hold
+     - tt, ss, ff
+     - hold_droop_mv -1.76, -1.44, 12.29
+     - a few minutes
+   * - vrefc_load
+     - tt, ss, ff
+     - vrefc_load_mv 1.03, 0.98, 1.17
+     - under 1 min
 
-The wake, cdac, coarse, hold, vrefc_load and ctrl_smoke benches and the 100 MS/s ramp at ss were
+The wake, coarse and ctrl_smoke benches and the 100 MS/s ramp at ss were
 still running when these figures were read. Their figures are in that run's report, not here.
 
 Block runs used for the first cut
