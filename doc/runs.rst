@@ -63,15 +63,17 @@ each bench and corner) while it ran. CPU time is that of the ngspice process of 
      - about 12 min
    * - hold
      - tt, ss, ff
-     - hold_droop_mv -1.76, -1.44, 12.29
+     - hold_droop_mv -1.76, -1.44, 12.29; sleep_ua of refgen and ladder 0.0017, 0.0002, 0.103;
+       vrefc_drift_mv 0.16, 0.01, 10.28
      - a few minutes
    * - vrefc_load
      - tt, ss, ff
      - vrefc_load_mv 1.03, 0.98, 1.17
      - under 1 min
 
-The wake, coarse and ctrl_smoke benches and the 100 MS/s ramp at ss were
-still running when these figures were read. Their figures are in that run's report, not here.
+The wake deck ran into its 60-minute limit at tt and ss and was stopped, so it gave no figure
+there. The wake at ff, the coarse and ctrl_smoke benches and the 100 MS/s ramp at ss were still
+running when these figures were read; their figures are in that run's report, not here.
 
 Block runs used for the first cut
 ---------------------------------
