@@ -41,7 +41,10 @@ taken, with its CPU time.
 | Offset before trim, 16 samples (trim) | printed | 9.12 worst | | | |
 | Least phase margin (loop) | 45 deg | 59.7 | 63.2 | 54.9 | met |
 | Reference settling (startup) | 1000 ns | 958 | 879 | 1027 | missed at ff |
-| Wake to first valid code (wake), sleep current at ff (wake) | 8 clocks, 10 uA | see the run's report | | | open |
+| VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.30 / 1.32 | 1.44 / 0.31 | 2.82 / 2.05 | missed at code 0, ff |
+| Band-gap hold node change over a 100 us sleep (hold) | 1 mV (project bound) | -1.8 | -1.4 | 12.3 | missed at ff |
+| VREFC change, no load to 70 uA (vrefc_load) | 2 mV (project bound) | 1.03 | 0.98 | 1.17 | met |
+| Wake to first valid code, sleep current at ff (wake) | 8 clocks, 10 uA | deck timed out | deck timed out | see the run's report | open |
 | SNDR from the model, model agreement, logic, flow | | not built | | | open |
 
 "Run void" means that ngspice's co-simulation bridge to Icarus reported time reversal and
@@ -61,6 +64,9 @@ converter on a full-scale sine near Nyquist at the typical corner and prints its
 The second runs the unit tests and then `signoff run` on each configuration in `signoff/`:
 
     make test
+
+The sign-off run takes about 90 minutes on 8 cores, because each whole-converter deck
+simulates about 2,300 transistors for over a hundred clock periods.
 
 The project needs these tools on the path: ngspice 45 with its Icarus co-simulation bridge,
 xschem, Icarus Verilog, tclsh 8.6, GNU make, and `signoff`, the sign-off command of this
