@@ -76,9 +76,8 @@ machine. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is si
 
 ## Using the converter
 
-See `doc/datasheet.rst` for the ports, timing and the rules for sleep and wake. In short, after
-`RST_N` rises the converter gives its first valid code 86 clocks later, and after a wake within
-8 clocks. SLEEP is sampled on rising CLK edges, and CLK must run for two rising edges after
+See `doc/datasheet.rst` for the ports, timing and the rules for sleep and wake. In short, VALID
+rises 86 clocks after `RST_N` rises and 6 clocks after a wake. SLEEP is sampled on rising CLK edges, and CLK must run for two rising edges after
 SLEEP is seen before it may stop.
 
 ## Layout of the repository
