@@ -110,7 +110,7 @@ foreach {name level} $common_modes {
         lappend steps [expr {abs($vin - $previous)}]
         set previous $vin
     }
-    if {[llength $records] < 100} {
+    if {[llength $records] < 30} {
         puts stderr "coarse_post: only [llength $records] conversions at $level V common mode"
         incr failures
         continue

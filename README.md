@@ -48,8 +48,8 @@ taken, with its CPU time.
 | SNDR from the model, model agreement, logic, flow | | not built | | | open |
 
 "Run void" means that ngspice's co-simulation bridge to Icarus reported time reversal and
-signoff discarded the run. The sine deck at tt gave codes from 6 to 57 for a full-scale input,
-which points at a coarse attenuation below the 0.80 that the ladder span assumes; see
+signoff discarded the run. The sine deck at tt gave codes from 6 to 57 for a full-scale input, while the coarse bench
+puts every threshold within 20.1 mV at tt, so the loss is in the residue path; see
 `signoff/pending`.
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
