@@ -19,7 +19,8 @@ Ports
    * - VINP, VINN
      - in
      - Differential input, common mode 0.70 V +/- 25 mV, 0.8 V peak-to-peak differential full
-       scale. Each pin loads the driver with about 4.6 pF while CLK is high.
+       scale. Each pin loads the driver with about 4.6 pF while CLK is high (estimate from the
+       drawn values: two 1.8 pF CDAC plates, the 1 pF coarse capacitor and the switch junctions).
    * - CLK
      - in
      - Sample clock. The input is tracked while CLK is high and sampled on its falling edge.
