@@ -74,9 +74,10 @@ each bench and corner) while it ran. CPU time is that of the ngspice process of 
 The wake deck ran into its 60-minute limit at tt and ss and was stopped, so it gave no figure
 there. The coarse deck at tt gave alpha 0.761 and err_max_cm675_mv and err_max_cm725_mv of 20.08; its
 post script first refused the run because it wanted 100 conversions a ramp where the 20 mV step
-gives 42 (mended after the run, and the figures above read with the mended script). The coarse
+gives 42 (mended after the run, and the figures above read with the mended script). At ff the mended
+script gives alpha 0.778, err_max_cm675_mv 30.06 and err_max_cm725_mv 20.06. The coarse
 deck failed its operating point at ss (refgen's pnpMPA at -40 C; the deck does
-not start with ``uic``). The wake at ff, the coarse deck at ff, ctrl_smoke and the 100 MS/s
+not start with ``uic``). The wake at ff, ctrl_smoke and the 100 MS/s
 ramp at ss were still running when these figures were read; their figures are in that run's
 report, not here. ctrl_smoke was also run alone with ``signoff sim`` at tt, ss and ff:
 code_misses 0 at each.
