@@ -2,13 +2,12 @@
 
 source [file join [file dirname [info script]] measure record.tcl]
 
+# Take the layout from the record's name, sine.txt, ramp.txt or wake.txt
 set path [lindex $argv 0]
 set level [expr {[lindex [concat $argv 1.2] 1] / 2.0}]
-set rows [measure::read_wrdata $path 11]
-set times [measure::column $rows 0]
-set bits [lmap index {3 4 5 6 7 8} {measure::column $rows $index}]
-set conversions [measure::conversions $times [measure::column $rows 1] [measure::column $rows 2] $bits $level]
-lassign [measure::waveform_lists [lmap t $times v [measure::column $rows 9] {list $t $v}]] vin_times vin_values
+set record [measure::load_converter_record $path [file rootname [file tail $path]]]
+set conversions [measure::record_conversions $record $level]
+lassign [measure::waveform_lists [measure::record_pairs $record vin]] vin_times vin_values
 
 # List each sample with its code and the ideal one
 puts [format "%10s %6s %9s %5s %5s" sample_ns valid vin_mv code ideal]

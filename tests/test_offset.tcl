@@ -42,6 +42,24 @@ check [expr {[offset::majority {1 0 1}] == 1}] "majority {1 0 1} is 1"
 check [expr {[offset::majority {0 1 0}] == 0}] "majority {0 1 0} is 0"
 check [expr {[offset::majority {0 0 1}] == 0}] "majority {0 0 1} is 0"
 
+# Check that a comparator of the wrong sign is refused on either ramp
+puts "wrong sign"
+set rows [offset::read_table [file join $cases offset_inverted_rising.txt] {vin_mv v(qa) v(qb)}]
+set inputs [lmap row $rows {lindex $row 0}]
+check_error {offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]} "slice A reading 1 then 0 on a rising ramp"
+check [near [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]] -1.25] "slice B beside it still at -1.25 mV"
+set rows [offset::read_table [file join $cases offset_inverted_falling.txt] {vin_mv v(qa) v(qb)}]
+set inputs [lmap row $rows {lindex $row 0}]
+check_error {offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]} "slice B reading 0 then 1 on a falling ramp"
+check [near [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]] -4.75] "slice A beside it still at -4.75 mV"
+
+# Check that noise at the edge is kept and a lone flip is not a transition
+puts "noisy decisions"
+check [near [attempt {offset::transition {1 2 3 4 5 6 7 8} {0 0 0 1 0 1 1 1}}] 4.5] "one early 1 and one late 0 leave 4.5"
+check [near [attempt {offset::transition {8 7 6 5 4 3 2 1} {1 1 1 0 1 0 0 0}}] 4.5] "the same on a falling ramp"
+check_error {offset::transition {1 2 3 4 5 6} {0 0 1 0 0 0}} "a lone 1 among zeros"
+check_error {offset::transition {1 2 3 4 5 6} {1 0 0 0 0 0}} "a single 1 below the zeros"
+
 # Check that bad inputs are refused
 puts "bad inputs"
 check_error {offset::read_table [file join $cases offset_absent.txt] {vin_mv v(qa)}} "missing table"

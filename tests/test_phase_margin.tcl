@@ -44,16 +44,10 @@ set reference [two_pole_loop 1000.0 {1e3 1e6}]
 set margin [phase_margin {*}$reference]
 check "hand-worked margin" {abs($margin - 51.90) < 0.3} "got $margin"
 
-# Check that twice the gain or a flipped phase moves the result
+# Check that twice the gain moves the result
 set doubled [phase_margin {*}[two_pole_loop 2000.0 {1e3 1e6}]]
 check "twice the gain lowers the margin" {$doubled < $margin - 8.0} "got $doubled"
 lassign $reference freqs gains phases
-set flipped {}
-foreach phase $phases {
-    lappend flipped [expr {-$phase}]
-}
-set wrong [phase_margin $freqs $gains $flipped]
-check "flipped phase is not mistaken" {abs($wrong - 51.90) > 100.0} "got $wrong"
 
 # Take the least of several loops in both orders
 set wide [two_pole_loop 1000.0 {1e3 1e7}]
@@ -75,6 +69,19 @@ proc rejects {name script} {
         puts "  message: $message"
     }
 }
+
+# Refuse a loop gain of the wrong sign, its phase flipped by 180 deg either way,
+# which would otherwise read as a margin of 231.9 deg
+puts "wrong sign and mirrored phase"
+foreach turn {180.0 -180.0} {
+    set turned [lmap phase $phases {expr {$phase + $turn}}]
+    rejects "a phase turned by $turn deg" {phase_margin $freqs $gains $turned}
+    rejects "the turned loop among healthy ones" {least_phase_margin [list $reference [list $freqs $gains $turned]]}
+}
+set mirrored [lmap phase $phases {expr {-$phase}}]
+rejects "a mirrored phase, +128.1 deg at the crossing" {phase_margin $freqs $gains $mirrored}
+
+puts "missing and garbled input"
 rejects "empty lists" {phase_margin {} {} {}}
 rejects "a short gain list" {phase_margin $freqs [lrange $gains 1 end] $phases}
 rejects "a word in the phase" {phase_margin $freqs $gains [lreplace $phases 5 5 abc]}

@@ -42,6 +42,21 @@ check_near $read 23.0e-9 1e-15 "read a quarter period after the second rise"
 check [expr {$flag == 1 && $code == 6}] "VALID and code read at that instant: $flag $code"
 check_error {measure::conversions {0 1e-9} {0 0} {0 0} [list {0 0}] 0.6} "record with no clock edge"
 
+# A clock that pauses for 1 us between a capture and its update
+set times {}
+set clock {}
+foreach start {0 10e-9 20e-9 1020e-9 1030e-9 1040e-9} {
+    foreach {offset level} {0 0.0 1e-9 1.2 5e-9 1.2 6e-9 0.0} {
+        lappend times [expr {$start + $offset}]
+        lappend clock $level
+    }
+}
+set flat [lrepeat [llength $times] 0.0]
+set found [attempt {measure::conversions $times $clock $flat [list $flat] 0.6}]
+check [expr {[llength $found] == 4}] "four conversions across the pause: [llength $found]"
+check_near [attempt {lindex $found 1 0}] 15.5e-9 1e-15 "second sample before the pause"
+check_near [attempt {lindex $found 1 1}] 1023.0e-9 1e-15 "its read a quarter period after the update, not a quarter of the pause"
+
 puts "test_record: missing and garbled input"
 check_error {measure::read_wrdata [file join $here cases record_times.txt] 2} "time columns that disagree"
 check_error {measure::read_wrdata [file join $here cases record_backwards.txt] 2} "time running backwards"

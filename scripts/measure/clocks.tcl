@@ -1,6 +1,7 @@
 # Clock counts to the first valid code
 
 source [file join [file dirname [info script]] codes.tcl]
+source [file join [file dirname [info script]] delay.tcl]
 
 namespace eval measure {}
 
@@ -71,4 +72,64 @@ proc measure::clocks_to_valid {edges events reference} {
         error "no clock edge between $reference and the first valid code at $first"
     }
     return $count
+}
+
+# Judge each conversion against the input at its sampling edge
+#
+# Returns {read valid ok} for each, with ok set within one code of ideal.
+proc measure::judged_events {conversions vin_times vin_values} {
+    set events {}
+    foreach conversion $conversions {
+        if {[llength $conversion] != 4} {
+            error "conversion '$conversion' is not {sample read valid code}"
+        }
+        lassign $conversion sample read flag code
+        set ideal [ideal_code [waveform_at $vin_times $vin_values [number $sample "sampling instant"]]]
+        lappend events [list $read $flag [expr {abs([code_value $code] - $ideal) <= 1}]]
+    }
+    return $events
+}
+
+# Count clocks to the first valid code from which every later code is right
+#
+# VALID on a wrong code before that point is counted apart, so that a bench
+# can bound it, and the clock count starts again past it. Returns {clocks misses}.
+proc measure::clocks_and_misses {edges events reference} {
+    set reference [number $reference "reference instant"]
+    set later {}
+    foreach event $events {
+        if {[llength $event] != 3} {
+            error "event '$event' is not {time valid ok}"
+        }
+        if {[number [lindex $event 0] "event time"] > $reference} {
+            lappend later $event
+        }
+    }
+    set misses 0
+    set start 0
+    set index 0
+    foreach event $later {
+        lassign $event time flag ok
+        if {$flag && !$ok} {
+            incr misses
+            set start [expr {$index + 1}]
+        }
+        incr index
+    }
+    return [list [clocks_to_valid $edges [lrange $later $start end] $reference] $misses]
+}
+
+# Return the time of the first event after a reference that carries VALID
+proc measure::first_valid_after {events reference} {
+    set reference [number $reference "reference instant"]
+    foreach event $events {
+        if {[llength $event] != 3} {
+            error "event '$event' is not {time valid ok}"
+        }
+        lassign $event time flag
+        if {[number $time "event time"] > $reference && $flag} {
+            return $time
+        }
+    }
+    error "no valid code after $reference s"
 }

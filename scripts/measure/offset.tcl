@@ -10,6 +10,9 @@ proc offset::read_table {path columns} {
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
+    while {[string index [string trim [lindex $lines 0]] 0] eq "#"} {
+        set lines [lrange $lines 1 end]
+    }
     if {[llength $lines] < 2} {
         error "decision table $path has no rows"
     }
@@ -59,7 +62,9 @@ proc offset::decisions {voltages threshold} {
 #
 # The inputs are sorted first, so a ramp may run either way. The number of zeros
 # places the transition, which keeps a single noisy decision near the edge from
-# moving it by more than one input step.
+# moving it by more than one input step. A comparator that reads 1 below the
+# transition and 0 above, or fits that reading no worse, is refused, because
+# counting its zeros would mirror its offset.
 proc offset::transition {inputs decisions} {
     if {[llength $inputs] != [llength $decisions] || [llength $inputs] < 2} {
         error "transition needs equal lists of at least two inputs and decisions"
@@ -85,6 +90,18 @@ proc offset::transition {inputs decisions} {
         set high [lindex $pairs end 0]
         error "no transition between $low and $high: the offset is outside the ramp"
     }
+
+    # Compare the ones below the cut with the zeros below the inverted cut
+    set ones [expr {[llength $pairs] - $zeros}]
+    set ones_low [llength [lsearch -all -exact -index 1 [lrange $pairs 0 [expr {$zeros - 1}]] 1]]
+    set zeros_low [llength [lsearch -all -exact -index 1 [lrange $pairs 0 [expr {$ones - 1}]] 0]]
+    if {$ones_low >= $zeros_low} {
+        set low [lindex $pairs 0 0]
+        set high [lindex $pairs end 0]
+        error "decisions between $low and $high fit 1 below and 0 above no worse than the reverse,\
+            a comparator of the wrong sign or with no clear transition"
+    }
+
     set below [lindex $pairs [expr {$zeros - 1}] 0]
     set above [lindex $pairs $zeros 0]
     return [expr {($below + $above) / 2.0}]

@@ -13,6 +13,9 @@ proc ::phase_margin::numbers {name values} {
 
 # Return 180 + phase at each unity-gain crossing, the least of them.
 # The phase must be unwrapped and near 0 deg where the loop gain is large.
+# A phase that starts more than 90 deg away from 0, as a loop gain of the
+# wrong sign does, or that lies above 0 deg at a crossing, is refused,
+# because the sum would then read as a healthy margin.
 proc phase_margin {freqs gains_db phases_deg} {
     set count [llength $freqs]
     if {$count < 2} {
@@ -33,6 +36,12 @@ proc phase_margin {freqs gains_db phases_deg} {
         }
     }
 
+    # Require a phase that starts near 0 deg
+    set start [lindex $phases_deg 0]
+    if {abs($start) > 90.0} {
+        error "phase starts at $start deg at [lindex $freqs 0] Hz, more than 90 deg from 0, so the loop gain has the wrong sign"
+    }
+
     # Interpolate the phase at each 0 dB crossing
     set margins {}
     for {set i 1} {$i < $count} {incr i} {
@@ -44,7 +53,11 @@ proc phase_margin {freqs gains_db phases_deg} {
         set share [expr {$g0 / ($g0 - $g1)}]
         set p0 [lindex $phases_deg [expr {$i - 1}]]
         set p1 [lindex $phases_deg $i]
-        lappend margins [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
+        set phase [expr {$p0 + $share * ($p1 - $p0)}]
+        if {$phase > 0.0} {
+            error "phase is $phase deg at the 0 dB crossing near [lindex $freqs $i] Hz, above 0 deg"
+        }
+        lappend margins [expr {180.0 + $phase}]
     }
     if {[llength $margins] == 0} {
         error "loop gain never crosses 0 dB between [lindex $freqs 0] and [lindex $freqs end] Hz"
@@ -69,6 +82,9 @@ proc least_phase_margin {loops} {
 
 # Read a wrdata file with columns frequency, gain in dB, phase in degrees
 proc read_loop_gain {path} {
+    if {![file readable $path]} {
+        error "loop gain $path cannot be read"
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel

@@ -4,7 +4,14 @@ source [file join [file dirname [info script]] table.tcl]
 source [file join [file dirname [info script]] codes.tcl]
 source [file join [file dirname [info script]] delay.tcl]
 
-namespace eval measure {}
+namespace eval measure {
+    # Vectors of each whole-converter record after its time, in wrdata order
+    variable converter_columns {
+        sine {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset plate_a plate_b}
+        ramp {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset}
+        wake {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset sleep vrefc}
+    }
+}
 
 # Read a wrdata file into rows of {time value ...}
 #
@@ -85,19 +92,25 @@ proc measure::code_at {times bit_columns time level} {
 #
 # The sample is taken on a falling CLK edge. The next rising edge captures the
 # decisions and the one after it updates DOUT and VALID, which are read a
-# quarter of a period later. Returns {sample_time read_time valid code} each.
+# quarter of the median clock period later. The median keeps a clock pause
+# between capture and update from pushing the read past the record's end.
+# Returns {sample_time read_time valid code} each.
 proc measure::conversions {times clock valid bit_columns level} {
     set falls [crossings $times $clock $level fall]
     set rises [crossings $times $clock $level rise]
+    if {[llength $rises] < 2} {
+        error "no complete conversion in the record"
+    }
+    set gaps [lmap earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {expr {$later - $earlier}}]
+    set quarter [expr {[lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]] / 4.0}]
     set found {}
     foreach fall $falls {
         set index [expr {[lsearch -real -bisect $rises $fall] + 1}]
         if {$index + 1 >= [llength $rises]} {
             break
         }
-        set capture [lindex $rises $index]
         set update [lindex $rises [expr {$index + 1}]]
-        set read [expr {$update + ($update - $capture) / 4.0}]
+        set read [expr {$update + $quarter}]
         if {$read > [lindex $times end]} {
             break
         }
@@ -108,4 +121,65 @@ proc measure::conversions {times clock valid bit_columns level} {
         error "no complete conversion in the record"
     }
     return $found
+}
+
+# Read a whole-converter record into a dict of columns by vector name
+#
+# The dict also holds times, and bits with DOUT5 to DOUT0 in that order.
+proc measure::load_converter_record {path bench} {
+    variable converter_columns
+    if {![dict exists $converter_columns $bench]} {
+        error "no record layout for bench '$bench'"
+    }
+    set names [dict get $converter_columns $bench]
+    set rows [read_wrdata $path [llength $names]]
+    set record [dict create times [column $rows 0]]
+    set index 1
+    foreach name $names {
+        dict set record $name [column $rows $index]
+        incr index
+    }
+    dict set record bits [lmap name {dout5 dout4 dout3 dout2 dout1 dout0} {dict get $record $name}]
+    return $record
+}
+
+# Pair each instant of a record with one of its columns
+proc measure::record_pairs {record name} {
+    if {![dict exists $record $name]} {
+        error "record has no column $name"
+    }
+    return [lmap time [dict get $record times] value [dict get $record $name] {list $time $value}]
+}
+
+# List {sample read valid code} for every conversion of a record
+proc measure::record_conversions {record level} {
+    return [conversions [dict get $record times] [dict get $record clock] [dict get $record valid] \
+                [dict get $record bits] $level]
+}
+
+# Take the first count conversions that carry VALID
+proc measure::valid_conversions {conversions count} {
+    set kept {}
+    foreach conversion $conversions {
+        if {[llength $conversion] != 4} {
+            error "conversion '$conversion' is not {sample read valid code}"
+        }
+        if {[lindex $conversion 2]} {
+            lappend kept $conversion
+        }
+    }
+    if {[llength $kept] < $count} {
+        error "[llength $kept] valid conversions, $count needed"
+    }
+    return [lrange $kept 0 [expr {$count - 1}]]
+}
+
+# Return {sample vin code} for each conversion, with the input at its sampling edge
+proc measure::sampled_codes {conversions vin_times vin_values} {
+    set records {}
+    foreach conversion $conversions {
+        lassign $conversion sample read flag code
+        lappend records [list $sample [waveform_at $vin_times $vin_values $sample] $code]
+    }
+    return $records
 }

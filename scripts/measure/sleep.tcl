@@ -1,4 +1,4 @@
-# Mean supply current over an interval
+# Supply current and sleep figures
 
 source [file join [file dirname [info script]] delay.tcl]
 
@@ -43,4 +43,96 @@ proc measure::supply_current_ua {samples start stop} {
         set charge [expr {$charge + 0.5 * ($at_low + $at_high) * ($high - $low)}]
     }
     return [expr {-1e6 * $charge / ($stop - $start)}]
+}
+
+# Return the mean power drawn from a supply between two instants, in mW
+proc measure::analog_mw {samples start stop vdd} {
+    set vdd [number $vdd "supply voltage"]
+    if {$vdd <= 0} {
+        error "supply voltage $vdd V is not positive"
+    }
+    return [expr {[supply_current_ua $samples $start $stop] * 1e-3 * $vdd}]
+}
+
+# Return {start stop} of the longest gap between clock edges
+#
+# The gap must be longer than twice the median one, so that a clock that
+# never stops is not taken for a sleep.
+proc measure::longest_pause {edges} {
+    if {[llength $edges] < 3} {
+        error "[llength $edges] clock edges, a pause needs at least three"
+    }
+    set gaps {}
+    set longest -1
+    set last {}
+    foreach edge $edges {
+        set edge [number $edge "clock edge"]
+        if {$last ne {}} {
+            set gap [expr {$edge - $last}]
+            if {$gap <= 0} {
+                error "clock edges must increase, $edge follows $last"
+            }
+            lappend gaps $gap
+            if {$gap > $longest} {
+                set longest $gap
+                set pause [list $last $edge]
+            }
+        }
+        set last $edge
+    }
+    set median [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
+    if {$longest <= 2.0 * $median} {
+        error "the clock never pauses, its longest gap is $longest s against a median of $median s"
+    }
+    return $pause
+}
+
+# Find the sleep from the clock edges and the falling SLEEP edges
+#
+# The clock stops at asleep and restarts at awake while SLEEP is still high,
+# and SLEEP falls once, at release, after the restart. Returns a dict of
+# asleep, awake, release and the median clock period.
+proc measure::sleep_phases {edges releases} {
+    lassign [longest_pause $edges] asleep awake
+    if {[llength $releases] != 1} {
+        error "SLEEP falls [llength $releases] times, expected once"
+    }
+    set release [number [lindex $releases 0] "SLEEP release"]
+    if {$release <= $awake} {
+        error "SLEEP falls at $release s, before the clock restarts at $awake s"
+    }
+    set gaps [lmap earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {expr {$later - $earlier}}]
+    set period [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
+    return [dict create asleep $asleep awake $awake release $release period $period]
+}
+
+# Return the sleep currents in uA, with the clock stopped, clocked, and the larger
+#
+# The stopped mean leaves out the first and last tenth of the pause, and the
+# clocked one runs from a period after the restart to a quarter period before
+# the release.
+proc measure::sleep_currents {samples phases} {
+    foreach name {asleep awake release period} {
+        if {![dict exists $phases $name]} {
+            error "sleep phases hold no $name"
+        }
+    }
+    dict with phases {}
+    set margin [expr {($awake - $asleep) / 10.0}]
+    set stopped [supply_current_ua $samples [expr {$asleep + $margin}] [expr {$awake - $margin}]]
+    set clocked [supply_current_ua $samples [expr {$awake + $period}] [expr {$release - $period / 4.0}]]
+    return [dict create stopped $stopped clocked $clocked worst [expr {max($stopped, $clocked)}]]
+}
+
+# Return VREFC before the sleep, at the first valid code after it, and its drop
+proc measure::vrefc_droop {samples asleep first_valid} {
+    lassign [waveform_lists $samples] times values
+    set asleep [number $asleep "sleep instant"]
+    set first_valid [number $first_valid "first valid code"]
+    if {$first_valid <= $asleep} {
+        error "first valid code at $first_valid s comes before the sleep at $asleep s"
+    }
+    set before [waveform_at $times $values $asleep]
+    set after [waveform_at $times $values $first_valid]
+    return [dict create before $before after $after drop [expr {$before - $after}]]
 }
