@@ -19,11 +19,13 @@ vwake clk_run 0 pulse(0 {vddd} {awake*tclk} 50p 50p {tclk/2-50p} {tclk} {clocked
 * Request sleep a quarter period after a rising edge, release it after the clocked part
 vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {vddd} {(awake+clocked-0.75)*tclk} {vddd} {(awake+clocked-0.75)*tclk+100p} 0)
 
-* Alternate near-full-scale inputs of both signs, changing in the track phase
-vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} 0.2n 100p 100p {tclk-100p} {2*tclk})
-vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} 0.2n 100p 100p {tclk-100p} {2*tclk})
+* Alternate near-full-scale inputs of both signs from the wake on, changing in the track phase.
+* The input stays still before that, because an input edge every clock through the sleep
+* would hold the time step near 100 ps for the whole 100 us.
+vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
+vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
 
 .control
-tran 100p $&tstop 0 10n uic
+tran 100p $&tstop 0 50n uic
 wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
 .endc
