@@ -11,6 +11,7 @@
 .include $ROOT/build/netlist/ladder.spice
 .include $ROOT/build/netlist/refgen.spice
 .include $ROOT/build/netlist/clkgen.spice
+.include $ROOT/build/netlist/refload.spice
 .include $ROOT/spice/estero_ctrl_cosim.spice
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/spice/estero_adc.spice

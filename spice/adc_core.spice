@@ -24,6 +24,16 @@ xcdacbp BP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARS
 xcdacbn BN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
 xcal AP AN BP BN CAL PHS VDD VSS calshort
 
+* complement units: each switches when its CDAC unit does not, so VREFC carries the same charge
+* at every code; their top plates sit at VSS
+xcdacdap VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
+xcdacdan VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
+xcdacdbp VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
+xcdacdbn VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
+
+* stands in for the CDAC draw on VREFC while no conversion runs
+xrefload VREFC EN RUN CAL VDD VSS refload
+
 * coarse flash
 xfront CP CN SP SN T2 PHS GP GN VDD VSS coarse_front
 xcomp1 SP SN T3 T4 T4 T4 T0 T0 T0 T1 PHC CP1 CN1 VDD VSS comp_coarse
