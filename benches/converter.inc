@@ -11,7 +11,7 @@
 .include $ROOT/build/netlist/ladder.spice
 .include $ROOT/build/netlist/refgen.spice
 .include $ROOT/build/netlist/clkgen.spice
-.include $ROOT/spice/estero_ctrl_cosim.spice
+.include $ROOT/build/rtl/estero_ctrl_logic.spice
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/spice/estero_adc.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,9 +1,10 @@
-Controller co-simulation smoke test
+Controller logic smoke test
 
-.include $ROOT/spice/estero_ctrl_cosim.spice
+.include $ROOT/build/rtl/estero_ctrl_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk=12.5n trelease=24n first_edge=30n
+.param tchange={first_edge+93*tclk-tclk/2}
 
 * Supplies
 vddd vddd 0 {vddd}
@@ -21,16 +22,25 @@ xbrst rst_n rst_gate vddd vss sg13g2_buf_1
 xrhigh vddd level_high vss rppd w=0.5u l=5u b=0 m=1
 xrlow level_low vss vss rppd w=0.5u l=5u b=0 m=1
 
-* Controller, nine coarse and three fine decisions set
+* Change the decisions after edge 93 through kit resistors and buffers
+vfall fall_source 0 pwl(0 {vddd} {tchange} {vddd} {tchange+50p} 0)
+vrise rise_source 0 pwl(0 0 {tchange} 0 {tchange+50p} {vddd})
+xrfall fall_source fall_gate vss rppd w=2u l=0.5u b=0 m=1
+xrrise rise_source rise_gate vss rppd w=2u l=0.5u b=0 m=1
+xbfall level_fall fall_gate vddd vss sg13g2_buf_1
+xbrise level_rise rise_gate vddd vss sg13g2_buf_1
+
+* Controller, nine coarse and three fine decisions set (code 37), then six coarse
+* and four fine (code 26), so that every output bit changes
 xctrl clk rst_n level_low
-+ level_high level_high level_high level_high level_high level_high level_high level_high
-+ level_high level_low level_low level_low level_low level_low level_low
-+ level_high level_high level_high level_low level_low level_low level_low
++ level_high level_high level_high level_high level_high level_high level_fall level_fall
++ level_fall level_low level_low level_low level_low level_low level_low
++ level_high level_high level_high level_rise level_low level_low level_low
 + trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0
 + trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0
 + trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0
 + trim7_3 trim7_2 trim7_1 trim7_0
-+ cal en laden hold run dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss estero_ctrl_cosim
++ cal en laden hold run dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss estero_ctrl_logic
 
 * Output buffers and their loads
 xben en_b en vddd vss sg13g2_buf_1
@@ -54,7 +64,7 @@ xcdout1 dout1_b vss cparasitic c=5f
 xbdout0 dout0_b dout0 vddd vss sg13g2_buf_1
 xcdout0 dout0_b vss cparasitic c=5f
 
-.tran 100p 1.25u
+.tran 100p 1.28u
 
 * Check the reset state
 .meas tran en_reset find v(en_b) at={trelease-2n}
@@ -93,7 +103,29 @@ xcdout0 dout0_b vss cparasitic c=5f
 .meas tran c3_4 find v(dout4_b) at={first_edge+91*tclk+3n}
 .meas tran c3_5 find v(dout5_b) at={first_edge+91*tclk+3n}
 .meas tran code3 param='(c3_0>vddd/2)*1+(c3_1>vddd/2)*2+(c3_2>vddd/2)*4+(c3_3>vddd/2)*8+(c3_4>vddd/2)*16+(c3_5>vddd/2)*32'
-.meas tran code_misses param='(code1!=37)+(code2!=37)+(code3!=37)'
+
+* Read two codes of the second set, 3 ns after edges 96 and 98
+.meas tran c4_0 find v(dout0_b) at={first_edge+95*tclk+3n}
+.meas tran c4_1 find v(dout1_b) at={first_edge+95*tclk+3n}
+.meas tran c4_2 find v(dout2_b) at={first_edge+95*tclk+3n}
+.meas tran c4_3 find v(dout3_b) at={first_edge+95*tclk+3n}
+.meas tran c4_4 find v(dout4_b) at={first_edge+95*tclk+3n}
+.meas tran c4_5 find v(dout5_b) at={first_edge+95*tclk+3n}
+.meas tran code4 param='(c4_0>vddd/2)*1+(c4_1>vddd/2)*2+(c4_2>vddd/2)*4+(c4_3>vddd/2)*8+(c4_4>vddd/2)*16+(c4_5>vddd/2)*32'
+.meas tran c5_0 find v(dout0_b) at={first_edge+97*tclk+3n}
+.meas tran c5_1 find v(dout1_b) at={first_edge+97*tclk+3n}
+.meas tran c5_2 find v(dout2_b) at={first_edge+97*tclk+3n}
+.meas tran c5_3 find v(dout3_b) at={first_edge+97*tclk+3n}
+.meas tran c5_4 find v(dout4_b) at={first_edge+97*tclk+3n}
+.meas tran c5_5 find v(dout5_b) at={first_edge+97*tclk+3n}
+.meas tran code5 param='(c5_0>vddd/2)*1+(c5_1>vddd/2)*2+(c5_2>vddd/2)*4+(c5_3>vddd/2)*8+(c5_4>vddd/2)*16+(c5_5>vddd/2)*32'
+
+* Check VALID at the first and last reads
+.meas tran valid_first find v(valid_b) at={first_edge+87*tclk+3n}
+.meas tran valid_last find v(valid_b) at={first_edge+97*tclk+3n}
+
+* Count a wrong code, a read without VALID and a first VALID on any edge but 86 as misses
+.meas tran code_misses param='(code1!=37)+(code2!=37)+(code3!=37)+(code4!=26)+(code5!=26)+(valid_first<vddd/2)+(valid_last<vddd/2)+(valid_clocks!=86)'
 .meas tran reset_high param='(en_reset>0.1*vddd)+(valid_reset>0.1*vddd)'
 
 .end

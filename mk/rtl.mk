@@ -2,17 +2,16 @@
 
 BUILD ?= build
 
-RTL_VVP    := $(BUILD)/rtl/estero_ctrl.vvp
+RTL_LOGIC  := $(BUILD)/rtl/estero_ctrl_logic.spice
 RTL_TB_VVP := $(BUILD)/rtl/tb_estero_ctrl.vvp
 
 .PHONY: rtl rtl-test
 
-rtl: $(RTL_VVP)
+rtl: $(RTL_LOGIC)
 
-# Compile the controller for d_cosim
-$(RTL_VVP): rtl/estero_ctrl.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $<
+# Synthesise the controller into XSPICE gates for the decks, and into Verilog for the bench
+$(RTL_LOGIC): rtl/estero_ctrl.sv scripts/ctrl_logic.tcl
+	tclsh scripts/ctrl_logic.tcl rtl/estero_ctrl.sv $(dir $@)
 
 # Compile and run the self-checking bench
 $(RTL_TB_VVP): tests/tb_estero_ctrl.sv rtl/estero_ctrl.sv

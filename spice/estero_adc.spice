@@ -75,5 +75,5 @@ xbdout1 DOUT1 DOUT1_R VDDD VSS sg13g2_buf_1
 xbdout0 DOUT0 DOUT0_R VDDD VSS sg13g2_buf_1
 xbvalid VALID VALID_R VDDD VSS sg13g2_buf_1
 xctrl CLK_D RST_N_D SLEEP_D COARSE1_D COARSE2_D COARSE3_D COARSE4_D COARSE5_D COARSE6_D COARSE7_D COARSE8_D COARSE9_D COARSE10_D COARSE11_D COARSE12_D COARSE13_D COARSE14_D COARSE15_D FINE1_D FINE2_D FINE3_D FINE4_D FINE5_D FINE6_D FINE7_D
-+ TRIM1_3_R TRIM1_2_R TRIM1_1_R TRIM1_0_R TRIM2_3_R TRIM2_2_R TRIM2_1_R TRIM2_0_R TRIM3_3_R TRIM3_2_R TRIM3_1_R TRIM3_0_R TRIM4_3_R TRIM4_2_R TRIM4_1_R TRIM4_0_R TRIM5_3_R TRIM5_2_R TRIM5_1_R TRIM5_0_R TRIM6_3_R TRIM6_2_R TRIM6_1_R TRIM6_0_R TRIM7_3_R TRIM7_2_R TRIM7_1_R TRIM7_0_R CAL_R EN_R LADEN_R HOLD_R RUN_R DOUT5_R DOUT4_R DOUT3_R DOUT2_R DOUT1_R DOUT0_R VALID_R VDDD VSS estero_ctrl_cosim
++ TRIM1_3_R TRIM1_2_R TRIM1_1_R TRIM1_0_R TRIM2_3_R TRIM2_2_R TRIM2_1_R TRIM2_0_R TRIM3_3_R TRIM3_2_R TRIM3_1_R TRIM3_0_R TRIM4_3_R TRIM4_2_R TRIM4_1_R TRIM4_0_R TRIM5_3_R TRIM5_2_R TRIM5_1_R TRIM5_0_R TRIM6_3_R TRIM6_2_R TRIM6_1_R TRIM6_0_R TRIM7_3_R TRIM7_2_R TRIM7_1_R TRIM7_0_R CAL_R EN_R LADEN_R HOLD_R RUN_R DOUT5_R DOUT4_R DOUT3_R DOUT2_R DOUT1_R DOUT0_R VALID_R VDDD VSS estero_ctrl_logic
 .ends estero_adc

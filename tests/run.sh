@@ -50,5 +50,28 @@ else
     failed=$((failed + 1))
 fi
 
+# Run the same bench on the synthesised netlist, as Yosys writes it and as the decks read it
+echo "running tests/tb_estero_ctrl.sv on the gate netlists"
+if make --no-print-directory -s rtl >"$log" 2>&1 &&
+        tclsh tests/logic_verilog.tcl build/rtl/estero_ctrl_logic.spice \
+            build/rtl/estero_ctrl_readback.v >>"$log" 2>&1; then
+    for netlist in build/rtl/estero_ctrl_gates.v build/rtl/estero_ctrl_readback.v; do
+        name="tests/tb_estero_ctrl.sv on $netlist"
+        if iverilog -g2012 -Wall -o build/rtl/tb_estero_ctrl_gates.vvp -s tb_estero_ctrl \
+                tests/tb_estero_ctrl.sv "$netlist" >"$log" 2>&1; then
+            vvp -N build/rtl/tb_estero_ctrl_gates.vvp >"$log" 2>&1
+            tally "$name" $?
+        else
+            cat "$log"
+            echo "$name: does not compile"
+            failed=$((failed + 1))
+        fi
+    done
+else
+    cat "$log"
+    echo "tests/tb_estero_ctrl.sv: no gate netlist"
+    failed=$((failed + 1))
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
