@@ -81,12 +81,20 @@ switch -- $bench {
             report track_gain %.5f [dict get $plates gain]
         }]
 
-        # Fit the code delay near the plates' and judge every sample there
+        # Take the switch phase's lag behind the clock at the judged samples
+        set lagged [figures aperture_ps {
+            set phase_falls [measure::crossings $times [dict get $record phase] $level fall]
+            set aperture [measure::aperture_lag $samples $phase_falls]
+            report aperture_ps %.1f [expr {$aperture * 1e12}]
+        }]
+
+        # Fit the code delay near the plates' less that lag and judge every sample there
         figures {delay_ps code_error_max} {
-            if {!$plated} {
-                error "the plate delay is missing"
+            if {!$plated || !$lagged} {
+                error "the plate delay or the aperture lag is missing"
             }
-            set fit [measure::delay_fit $samples $codes $vin [dict get $plates delay] $delay_span]
+            set centre [expr {[dict get $plates delay] - $aperture}]
+            set fit [measure::delay_fit $samples $codes $vin $centre $delay_span]
             puts [format "sine: codes fit equally well from %.1f to %.1f ps" \
                       [expr {[dict get $fit low] * 1e12}] [expr {[dict get $fit high] * 1e12}]]
             report delay_ps %.1f [expr {[dict get $fit delay] * 1e12}]

@@ -116,10 +116,12 @@ proc run_post {bench} {
     return [list $status $output $figures]
 }
 
-# Sine record with plates a and b and codes 250 ps behind the input
+# Sine record with plates a and b, a switch phase 100 ps behind the clock, and codes
+# 120 ps behind the input at the clock edge, near the plates' 215 ps less that lag
 set sine_rises [rises_from 0 42]
-set sine_delay 250e-12
+set sine_delay 120e-12
 set plates {a {200e-12 0.989} b {230e-12 1.004}}
+set aperture 100e-12
 
 proc sine_vin {time} {
     global pi
@@ -135,10 +137,10 @@ proc sine_code {k} {
 }
 
 proc plate_at {name time} {
-    global sine_rises plates period
+    global sine_rises plates period aperture
     lassign [dict get $plates $name] delay gain
     set index [last_rise $sine_rises $time]
-    set sample [expr {$index < 0 ? -Inf : [sample_of $sine_rises $index]}]
+    set sample [expr {$index < 0 ? -Inf : [sample_of $sine_rises $index] + $aperture}]
     if {$time < $sample} {
         return [expr {$gain * [sine_vin [expr {$time - $delay}]]}]
     }
@@ -147,14 +149,14 @@ proc plate_at {name time} {
 }
 
 proc sine_values {time} {
-    global sine_rises vddd
+    global sine_rises vddd aperture
     set clock [clock_at $sine_rises $time]
     set shown [shown_at $sine_rises $time]
     set valid [expr {$shown >= 3 ? $vddd : 0.0}]
     set supply [expr {-500e-6 - 100e-6 * (2.0 * $clock / $vddd - 1.0)}]
     set reset [expr {$time >= 20e-9 ? $vddd : 0.0}]
     return [list $clock $valid {*}[levels [sine_code $shown]] [sine_vin $time] $supply $reset \
-                [plate_at a $time] [plate_at b $time]]
+                [plate_at a $time] [plate_at b $time] [clock_at $sine_rises [expr {$time - $aperture}]]]
 }
 
 puts "test_converter_post: sine"
@@ -166,15 +168,16 @@ check_near [attempt {dict get $figures plate_delay_b_ps}] 230.0 1.0 "plate b del
 check_near [attempt {dict get $figures plate_delay_ps}] 215.0 1.0 "plate delay, the mean of both"
 check_near [attempt {dict get $figures track_gain_a}] 0.989 1e-4 "plate a gain"
 check_near [attempt {dict get $figures track_gain}] 0.989 1e-4 "track gain, the one farther from 1"
+check_near [attempt {dict get $figures aperture_ps}] 100.0 1.0 "switch phase 100 ps behind the clock"
 set low {}
 set high {}
 check [regexp {codes fit equally well from (\S+) to (\S+) ps} $output - low high] "tied span printed"
-check [expr {[string is double -strict $low] && $low <= 250.0 && $high >= 250.0}] "tied span $low to $high ps holds 250 ps"
-check_near [attempt {dict get $figures delay_ps}] $low 0.05 "code delay at the end of the span nearest the plates"
+check [expr {[string is double -strict $low] && $low <= 120.0 && $high >= 120.0}] "tied span $low to $high ps holds 120 ps"
+check_near [attempt {dict get $figures delay_ps}] 115.0 0.05 "code delay at the plates' 215 ps less the 100 ps lag, inside the tied span"
 check [expr {[attempt {dict get $figures code_error_max}] == 0}] "no code error"
 check_near [attempt {dict get $figures analog_mw}] 0.75 1e-4 "500 uA at the 1.5 V analog supply"
 
-# Codes 600 ps behind the input lie outside the plates' 215 +/- 150 ps
+# Codes 600 ps behind the input lie outside 215 - 100 +/- 150 ps
 set sine_delay 600e-12
 write_record [file join $folder sine.txt] [grid_times 0 [expr {41 * $period}]] sine_values
 lassign [run_post sine] status output figures

@@ -340,3 +340,31 @@ proc measure::plate_summary {fits} {
     }
     return [dict create delay [expr {$total / [llength $fits]}] gain $gain]
 }
+
+# Median lag of the switch phase behind the clock at the sampling edges
+#
+# The plates freeze when PHS falls, which comes a gate chain after CLK falls at
+# the pins, so the code delay seen from CLK is the plate delay less this lag.
+proc measure::aperture_lag {clock_falls phase_falls {longest 2e-9}} {
+    if {[llength $clock_falls] == 0} {
+        error "no falling clock edges"
+    }
+    set lags {}
+    foreach edge $clock_falls {
+        set edge [number $edge "clock edge"]
+        foreach fall $phase_falls {
+            set fall [number $fall "phase edge"]
+            if {$fall >= $edge} {
+                if {$fall - $edge <= $longest} {
+                    lappend lags [expr {$fall - $edge}]
+                }
+                break
+            }
+        }
+    }
+    if {[llength $lags] < [llength $clock_falls] / 2 + 1} {
+        error "the switch phase falls within [expr {$longest * 1e9}] ns of only [llength $lags] of [llength $clock_falls] clock edges"
+    }
+    set lags [lsort -real $lags]
+    return [lindex $lags [expr {[llength $lags] / 2}]]
+}

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] delay.tcl]
 namespace eval measure {
     # Vectors of each whole-converter record after its time, in wrdata order
     variable converter_columns {
-        sine {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset plate_a plate_b}
+        sine {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset plate_a plate_b phase}
         ramp {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset}
         wake {clock valid dout5 dout4 dout3 dout2 dout1 dout0 vin supply reset sleep vrefc}
     }
