@@ -36,10 +36,10 @@ check_error {measure::record_pairs $record plate_a} "column the ramp record does
 check_error {measure::load_converter_record [file join $here cases record_ramp_layout.txt] sine} "ramp record read as a sine record"
 check_error {measure::load_converter_record [file join $here cases record_ramp_layout.txt] trim} "bench with no layout"
 check_error {measure::load_converter_record [file join $here cases no_such_record.txt] ramp} "missing record"
-foreach {bench count} {sine 13 ramp 11 wake 13} {
+foreach {bench count} {sine 14 ramp 11 wake 13} {
     check [expr {[llength [dict get $measure::converter_columns $bench]] == $count}] "$bench record has $count vectors"
 }
-check [expr {[lrange [dict get $measure::converter_columns sine] end-1 end] eq {plate_a plate_b}}] "sine record ends with the two plates"
+check [expr {[lrange [dict get $measure::converter_columns sine] end-2 end] eq {plate_a plate_b phase}}] "sine record ends with the two plates and the switch phase"
 check [expr {[lrange [dict get $measure::converter_columns wake] end-1 end] eq {sleep vrefc}}] "wake record ends with SLEEP and VREFC"
 
 puts "test_converter: valid conversions and sampled codes"

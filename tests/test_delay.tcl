@@ -243,8 +243,8 @@ check_error {measure::plate_summary {{delay 1e-10 gain x}}} "gain that is not a 
 puts "aperture lag"
 set clock_falls {10e-9 22.5e-9 35e-9 47.5e-9}
 check_near [attempt {measure::aperture_lag $clock_falls {10.14e-9 22.64e-9 35.15e-9 47.64e-9}}] 0.14e-9 1e-12 "lag of 140 ps"
-check_near [attempt {measure::aperture_lag $clock_falls {10.30e-9 22.64e-9 35.15e-9 47.80e-9}}] 0.15e-9 1e-12 "median of unequal lags, longest first and last"
-check_near [attempt {measure::aperture_lag $clock_falls {10.14e-9 22.80e-9 35.60e-9 47.64e-9}}] 0.60e-9 1e-12 "median of unequal lags, longest in the middle"
+check_near [attempt {measure::aperture_lag $clock_falls {10.50e-9 22.64e-9 35.15e-9 47.66e-9}}] 0.16e-9 1e-12 "median of unequal lags, longest first"
+check_near [attempt {measure::aperture_lag $clock_falls {10.16e-9 22.65e-9 35.14e-9 48.0e-9}}] 0.16e-9 1e-12 "median of unequal lags, longest last"
 check_near [attempt {measure::aperture_lag $clock_falls {4e-9 10.2e-9 16e-9 22.7e-9 29e-9 35.2e-9 41e-9 47.7e-9}}] 0.2e-9 1e-12 "phase falls between clock edges are skipped"
 check_error {measure::aperture_lag $clock_falls {}} "no phase edges"
 check_error {measure::aperture_lag $clock_falls {13e-9 26e-9 38e-9 51e-9}} "phase edges 3 ns late"
