@@ -3,6 +3,7 @@ estero-subrange CDAC reference dip and top-plate MOS share
 .param tclk=12.5n
 .param first=100
 .include $ROOT/build/netlist/cdac.spice
+.include $ROOT/build/netlist/refcap.spice
 .include $ROOT/build/netlist/refgen.spice
 .include $ROOT/build/netlist/ladder.spice
 .include $ROOT/build/netlist/bootswitch.spice
@@ -91,6 +92,10 @@ xcdacan an qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd
 xcdacbp bp q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 vdd vdd vdd phd 0 vrefc vdd 0 cdac
 xcdacbn bn qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 0 0 vdd phd 0 vrefc vdd 0 cdac
 xref vrefc vrefl vdd 0 vdd 0 refgen
+xrefcap1 vrefc 0 refcap
+xrefcap2 vrefc 0 refcap
+xrefcap3 vrefc 0 refcap
+xrefcap4 vrefc 0 refcap
 xladder vrefl t0 t1 t2 t3 t4 vdd 0 ladder
 xcal ap an bp bn 0 phs vdd 0 calshort
 

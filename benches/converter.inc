@@ -12,6 +12,7 @@
 .include $ROOT/build/netlist/refgen.spice
 .include $ROOT/build/netlist/clkgen.spice
 .include $ROOT/build/netlist/refload.spice
+.include $ROOT/build/netlist/refcap.spice
 .include $ROOT/build/rtl/estero_ctrl_logic.spice
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/spice/estero_adc.spice

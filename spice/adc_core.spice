@@ -31,6 +31,12 @@ xcdacdan VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE
 xcdacdbp VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
 xcdacdbn VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
 
+* VREFC reserve, one part at each CDAC's drivers
+xrefcap1 VREFC VSS refcap
+xrefcap2 VREFC VSS refcap
+xrefcap3 VREFC VSS refcap
+xrefcap4 VREFC VSS refcap
+
 * stands in for the CDAC draw on VREFC while no conversion runs
 xrefload VREFC EN RUN CAL VDD VSS refload
 

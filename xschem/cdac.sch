@@ -592,16 +592,6 @@ C {sg13g2_pr/cap_cmim.sym} 4500 650 0 0 {name=CATT model=cap_cmim w=23.6u l=23.6
 C {devices/lab_pin.sym} 4500 620 0 0 {name=l361 lab=TOP}
 C {devices/lab_pin.sym} 4500 680 0 0 {name=l362 lab=VSS}
 T {840 fF: brings the plate to 36 Cu with the 80 fF of gates, junctions and wire} 4520 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4750 650 0 0 {name=CREF model=cap_cmim w=129u l=129u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4750 620 0 0 {name=l363 lab=VREFC}
-C {devices/lab_pin.sym} 4750 680 0 0 {name=l364 lab=VSS}
-T {25 pF of the 200 pF VREFC reserve, a quarter at each CDAC} 4770 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 650 0 0 {name=MREF l=50u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 5020 620 0 0 {name=l365 lab=VSS}
-C {devices/lab_pin.sym} 5020 680 0 0 {name=l366 lab=VSS}
-C {devices/lab_pin.sym} 4980 650 0 0 {name=l367 lab=VREFC}
-C {devices/lab_pin.sym} 5020 650 0 0 {name=l368 lab=VSS}
-T {thick-oxide gate under the MIM, 25 pF, no gate leakage on the held VREFC} 5030 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 5250 650 0 0 {name=CWT model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 5250 620 0 0 {name=l369 lab=TOP}
 C {devices/lab_pin.sym} 5250 680 0 0 {name=l370 lab=VSS}
