@@ -24,7 +24,7 @@ vdd vdd 0 {vdd}
 rladen vdd laden 1k
 xcore vrefc1 vrefl1 vdd laden refgen_loaded
 xidle vrefc2 vrefl2 vdd laden refgen_loaded iload=0
-xfull vrefc3 vrefl3 vdd laden refgen_loaded iload=70u
+xfull vrefc3 vrefl3 vdd laden refgen_loaded iload=290u
 xladder vrefc4 vrefl4 vdd laden refgen_loaded
 xopen vrefc5 vrefl5 vdd 0 refgen_loaded
 

@@ -12,7 +12,7 @@ cload vrefc 0 200p
 iload vrefc 0 0
 
 .control
-dc iload 0 70u 5u
+dc iload 0 290u 5u
 
 * check that the operating point is the running one before taking figures
 let vrefc_idle = v(vrefc)[0]

@@ -92,7 +92,7 @@ the row of ``signoff/pending`` that keeps it open is named instead.
 Second reading of the plan
 --------------------------
 
-A later reading found four more cases. Each was checked against the design as built.
+A later reading found four more cases, numbered S1 to S4 here. Each was checked against the design as built.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ A later reading found four more cases. Each was checked against the design as bu
      - Case
      - Outcome
      - Test or run
-   * - W1
+   * - S1
      - The wake row could pass on the VALID flag alone while the first codes after a wake
        are wrong, for example after VREFC has leaked in sleep.
      - Fixed in the bench: near-full-scale inputs of both signs follow the wake, and the
@@ -110,13 +110,13 @@ A later reading found four more cases. Each was checked against the design as bu
        VALID on a wrong code is counted apart.
      - ``wake`` prints ``wake_clocks`` and ``wake_wrong_valid``; the project goal bounds
        ``wake_wrong_valid`` at 0.
-   * - W2
+   * - S2
      - Short wakes never release HOLD, so the band-gap hold node is never refreshed and its
        droop adds up over many sleeps.
      - Fixed in the controller: after a wake, sleep entry waits until HOLD has been released
        and the hold node refreshed (100 clocks).
      - ``tests/tb_estero_ctrl.sv`` case with repeated 40-clock wakes.
-   * - W3
+   * - S3
      - The trim search ends on the level below the crossing, up to a full step away.
      - Holds, and is still open. The search ends between zero and one full step below the
        crossing. The step is 2.7 mV at ff, so a full step plus an estimated 0.7 mV of noise is
@@ -125,7 +125,123 @@ A later reading found four more cases. Each was checked against the design as bu
        covers only 1.9 sigma of the fine offset.
      - ``trim`` bench (row trim_residual); ``tests/tb_estero_ctrl.sv`` prints the
        residuals at plus and minus 0.4 steps; ``signoff/pending`` row trim_rtl_search.
-   * - W4
+   * - S4
      - A receiver that stops CLK together with SLEEP leaves EN and LADEN high in sleep.
      - Fixed in the user guide: two rising CLK edges must follow SLEEP before CLK stops.
      - ``wake`` stops CLK after exactly those two edges.
+
+Review of the first whole-converter run
+---------------------------------------
+
+The first converter was read as netlists and saved internal nodes, and a later reading
+recomputed the plan's budgets (B1 to B5). Each finding below names the bench or test that
+covers it, or the row of ``signoff/pending`` that keeps it open. The figures are in
+``doc/runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The coarse path sampled 2 ns ahead of the CDACs, because the comparator side of
+       coarse_front reached T2 through about 1 kohm on 1 pF.
+     - serious
+     - The T2 switches hang on the boosted gate of the bootswitch (new GATE port) and open
+       with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike.
+     - ``skew`` bench prints ``coarse_skew_ps``, ``alpha`` and the plate delay at every
+       corner, with a goal of 30 ps on the skew.
+   * - W2
+     - The ladder assumed alpha 0.80, the full core had 0.586, and the codes clipped at 6
+       and 57.
+     - serious
+     - With W1 mended alpha is 0.78; the ladder step is 75.5 mV, set from the thresholds
+       measured at tt with the full gate load. The thresholds still follow alpha's corner
+       shift.
+     - ``coarse`` bench (every threshold against 25 mV at two input common modes) and
+       ``skew`` (alpha) at every corner; ``signoff/pending`` row coarse_alpha_corners.
+   * - W3
+     - Calibration followed the input: 16 mV of a full-scale input was left on the plates
+       under CAL.
+     - serious
+     - Under CAL the bootswitches stay off and calshort holds the plates shorted for the
+       whole period.
+     - ``calib`` bench prints ``cal_diff_max_uv`` with a full-scale sine on the pins; the
+       sine and ramp decks drive their inputs through the cold start.
+   * - W4
+     - VREFC fell 3.8 % under the CDAC load, and a second run showed it swing 4.3 % with the
+       code pattern of the sine.
+     - serious
+     - Complement units switch whenever a CDAC unit does not, so VREFC carries the same
+       charge at every code, and refload draws that charge while no conversion runs. The
+       VREFC reserve moved into refcap, four at the CDAC drivers.
+     - ``sine`` saves VREFC in ``sine_nodes.txt``; ``loop`` at the 110 uA load;
+       ``signoff/pending`` row vrefc_pattern_bench for the bench with alternating codes 0
+       and 63.
+   * - W5
+     - PHF came 4.3 ns (tt) and 5.2 ns (ss) after CLK fell.
+     - serious
+     - See the ``timing`` bench.
+     - ``timing`` bench prints the strobe delays and ``fine_margin_ns`` at 80 and
+       100 MS/s at every corner.
+   * - W6
+     - The bootstrap gave 0.80 V of Vgs at ss and a track gain of 0.987.
+     - serious
+     - Boost capacitor from 0.39 pF to 1.2 pF.
+     - ``sine`` prints ``track_gain`` (plate against the source, so it includes the 50 ohm
+       pole) at every corner.
+   * - W7
+     - Coarse offset sigma 10 mV against a 4 mV budget.
+     - serious
+     - Not done yet.
+     - ``signoff/pending`` row coarse_offset.
+   * - W8
+     - The 4-bit trim covers 1.9 sigma at ss and its step doubles from ss to ff.
+     - serious
+     - Not done yet.
+     - ``signoff/pending`` rows trim_range_ss and trim_step_corners.
+   * - W9
+     - The delay fit counted wrong codes and settled at 960 ps.
+     - minor
+     - The fit takes the largest error within 150 ps of the plate delay less the switch
+       phase's lag behind CLK, and fails at either end of that range.
+     - ``tests/test_delay.tcl`` and ``tests/test_converter_post.tcl`` (gain error, one code
+       off, delay out of range); ``sine`` prints ``delay_ps``, ``plate_delay_ps`` and
+       ``aperture_ps``.
+   * - W10
+     - The whole converter is too slow, and rejected timepoints voided every ss run
+       through d_cosim.
+     - serious
+     - The controller runs as XSPICE gates made by Yosys from the RTL, which roll back with
+       a rejected timepoint; the wake input stays still through the sleep.
+     - CPU time of every deck in ``doc/runs.rst``; ``signoff/pending`` row deck_cpu_time.
+   * - B1
+     - The end-code budget needs a top-plate MOS share under 3 %.
+     - serious
+     - Not measured yet.
+     - ``signoff/pending`` row cdac_bench.
+   * - B2
+     - Comparators 1 and 15 move 13 to 23 mV with alpha over the corners.
+     - serious
+     - Not done yet (see W2).
+     - ``signoff/pending`` row coarse_alpha_corners.
+   * - B3
+     - No trim step meets both the range and the residual rule.
+     - serious
+     - Not done yet (see W8).
+     - ``signoff/pending`` row trim_step_corners.
+   * - B4
+     - The locked decks come to 540 to 620 CPU minutes.
+     - serious
+     - See W10.
+     - ``signoff/pending`` row deck_cpu_time.
+   * - B5
+     - Unit drivers that drive high in sleep drain the held VREFC.
+     - serious
+     - Not done yet.
+     - ``wake`` prints ``vrefc_drop_mv`` across the sleep; ``signoff/pending`` row
+       vrefc_sleep_drivers.

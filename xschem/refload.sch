@@ -82,16 +82,16 @@ C {devices/lab_pin.sym} 770 180 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 730 150 0 0 {name=l47 lab=OFFB}
 C {devices/lab_pin.sym} 770 150 0 0 {name=l48 lab=VSS}
 T {drives the load switch} 780 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MN7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MN7 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 120 0 0 {name=l49 lab=SINK}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 880 150 0 0 {name=l51 lab=ON}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l52 lab=VSS}
-T {thick oxide: off in sleep with fA of leakage from the held VREFC, 0.5 kohm on} 930 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RL w=1u l=29.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {thick oxide: off in sleep with fA of leakage from the held VREFC, 0.25 kohm on} 930 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RL w=1u l=10.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l53 lab=VREFC}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l54 lab=SINK}
-T {7.7 kohm with the switch: 110 uA at 0.9 V, the constant CDAC draw with its complement units} 1120 -10 0 0 0.15 0.15 {}
+T {3.1 kohm with the switch: 290 uA at 0.9 V, the CDAC draw at 80 MS/s measured with its complement units} 1120 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 150 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 1250 120 0 0 {name=l55 lab=VREFC}
 C {devices/lab_pin.sym} 1250 180 0 0 {name=l56 lab=VSS}

@@ -68,8 +68,9 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 The sign-off run takes about 90 minutes on 8 cores, because each whole-converter deck
 simulates about 2,300 transistors for over a hundred clock periods.
 
-The project needs these tools on the path: ngspice 45 with its Icarus co-simulation bridge,
-xschem, Icarus Verilog, tclsh 8.6, GNU make, and `signoff`, the sign-off command of this
+The project needs these tools on the path: ngspice 45 with XSPICE, xschem, Yosys (which
+turns the controller RTL into the XSPICE gates that the decks simulate), Icarus Verilog (the
+controller's testbench), tclsh 8.6, GNU make, and `signoff`, the sign-off command of this
 machine. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 `.ci/run` installs the Debian packages it calls and runs `make test`.
@@ -85,7 +86,7 @@ SLEEP is seen before it may stop.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one xschem schematic each |
-| `spice/` | The levels above them: `adc_core`, `estero_adc`, and the controller's co-simulation wrapper |
+| `spice/` | The levels above them: `adc_core` and `estero_adc` |
 | `rtl/` | The controller, `estero_ctrl.sv` |
 | `benches/` | ngspice decks and the trim command bench |
 | `scripts/` | Post-processing of bench records; `scripts/measure/` holds the measurement procedures |
