@@ -18,6 +18,6 @@ vsleep sleep_source 0 0
 
 .control
 tran 100p $&tstop 0 2n uic
-rusage totcputime
+rusage time
 wrdata ramp.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n)
 .endc

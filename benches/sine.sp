@@ -19,7 +19,7 @@ vsleep sleep_source 0 0
 
 .control
 tran 100p $&tstop 0 2n uic
-rusage totcputime
+rusage time
 wrdata sine.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(xadc.xcore.ap)-v(xadc.xcore.an) v(xadc.xcore.bp)-v(xadc.xcore.bn) v(xadc.xcore.phs)
 * Save the reference, the coarse input and the strobes for reading the waveforms
 wrdata sine_nodes.txt v(xadc.xcore.vrefc) v(xadc.xcore.t2) v(xadc.xcore.sp)-v(xadc.xcore.sn) v(xadc.xcore.phs) v(xadc.xcore.phd) v(xadc.xcore.phf) v(xadc.cal_a)

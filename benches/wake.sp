@@ -27,6 +27,6 @@ vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} {awake*tclk+0.2n} 100p 10
 
 .control
 tran 100p $&tstop 0 50n uic
-rusage totcputime
+rusage time
 wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
 .endc
