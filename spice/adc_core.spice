@@ -13,8 +13,8 @@ xref VREFC VREFL EN HOLD VDD VSS refgen
 xladder VREFL T0 T1 T2 T3 T4 LADEN VSS ladder
 
 * sampling switches, one booster for each input pin
-xbootp VINP AP BP CP PHS EN VDD VSS bootswitch
-xbootn VINN AN BN CN PHS EN VDD VSS bootswitch
+xbootp VINP AP BP CP PHS SAMPLE_EN VDD VSS bootswitch
+xbootn VINN AN BN CN PHS SAMPLE_EN VDD VSS bootswitch
 
 * CDACs; the N plates take the complementary decisions in mirrored order
 * CDAC_a: UP on P and DN on N step; CDAC_b: DN on P and UP on N step; the half unit steps on all four
@@ -22,7 +22,7 @@ xcdacap AP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARS
 xcdacan AN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
 xcdacbp BP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARSE15 COARSE14 COARSE13 COARSE12 COARSE11 COARSE10 COARSE9 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
 xcdacbn BN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
-xcal AP AN BP BN CAL PHS VDD VSS calshort
+xcal AP AN BP BN CAL EN T2 SAMPLE_EN VDD VSS calshort
 
 * coarse flash
 xfront CP CN SP SN T2 PHS VDD VSS coarse_front
