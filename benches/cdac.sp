@@ -97,7 +97,7 @@ xrefcap2 vrefc 0 refcap
 xrefcap3 vrefc 0 refcap
 xrefcap4 vrefc 0 refcap
 xladder vrefl t0 t1 t2 t3 t4 vdd 0 ladder
-xcal ap an bp bn 0 phs vdd 0 calshort
+xcal ap an bp bn 0 vdd t2 sample_en vdd 0 calshort
 
 * Load the plates with the seven fine slices
 xfine1 ap ap ap ap ap ap ap bp an an an an an an an bn 0 vdd vdd vdd phf f1 vdd 0 comp_fine
