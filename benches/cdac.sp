@@ -33,8 +33,8 @@ xclk clk clken phs phc phd phf vdd 0 clkgen
 vin in_source 0 0.70
 rinp in_source vinp 50
 rinn in_source vinn 50
-xbootp vinp ap bp cp phs vdd vdd 0 bootswitch
-xbootn vinn an bn cn phs vdd vdd 0 bootswitch
+xbootp vinp ap bp cp gp phs vdd vdd 0 bootswitch
+xbootn vinn an bn cn gn phs vdd vdd 0 bootswitch
 xcp cp 0 cparasitic c=500f
 xcn cn 0 cparasitic c=500f
 

@@ -57,8 +57,8 @@ xrefgen vrefc vrefl en hold vdd 0 refgen
 xladder vrefl t0 t1 t2 t3 t4 laden 0 ladder
 
 * sampling switches
-xbootp vinp ap bp cp phs en vdd 0 bootswitch
-xbootn vinn an bn cn phs en vdd 0 bootswitch
+xbootp vinp ap bp cp gp phs en vdd 0 bootswitch
+xbootn vinn an bn cn gn phs en vdd 0 bootswitch
 
 * CDAC top plates as load
 * A cap_cmim of the plate's 1.73 pF stands in for each cdac. With CAL high its bottom plates sit
@@ -69,7 +69,7 @@ xloadbp bp 0 cap_cmim w=34u l=34u m=1
 xloadbn bn 0 cap_cmim w=34u l=34u m=1
 
 * coarse flash
-xfront cp cn sp sn t2 phs vdd 0 coarse_front
+xfront cp cn sp sn t2 phs gp gn vdd 0 coarse_front
 xcomp1 sp sn t3 t4 t4 t4 t0 t0 t0 t1 phc cp1 cn1 vdd 0 comp_coarse
 xcomp2 sp sn t3 t3 t4 t4 t0 t0 t1 t1 phc cp2 cn2 vdd 0 comp_coarse
 xcomp3 sp sn t3 t3 t3 t4 t0 t1 t1 t1 phc cp3 cn3 vdd 0 comp_coarse

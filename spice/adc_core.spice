@@ -13,8 +13,8 @@ xref VREFC VREFL EN HOLD VDD VSS refgen
 xladder VREFL T0 T1 T2 T3 T4 LADEN VSS ladder
 
 * sampling switches, one booster for each input pin
-xbootp VINP AP BP CP PHS EN VDD VSS bootswitch
-xbootn VINN AN BN CN PHS EN VDD VSS bootswitch
+xbootp VINP AP BP CP GP PHS EN VDD VSS bootswitch
+xbootn VINN AN BN CN GN PHS EN VDD VSS bootswitch
 
 * CDACs; the N plates take the complementary decisions in mirrored order
 * CDAC_a: UP on P and DN on N step; CDAC_b: DN on P and UP on N step; the half unit steps on all four
@@ -25,7 +25,7 @@ xcdacbn BN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VSS
 xcal AP AN BP BN CAL PHS VDD VSS calshort
 
 * coarse flash
-xfront CP CN SP SN T2 PHS VDD VSS coarse_front
+xfront CP CN SP SN T2 PHS GP GN VDD VSS coarse_front
 xcomp1 SP SN T3 T4 T4 T4 T0 T0 T0 T1 PHC CP1 CN1 VDD VSS comp_coarse
 xcomp2 SP SN T3 T3 T4 T4 T0 T0 T1 T1 PHC CP2 CN2 VDD VSS comp_coarse
 xcomp3 SP SN T3 T3 T3 T4 T0 T1 T1 T1 PHC CP3 CN3 VDD VSS comp_coarse

@@ -10,52 +10,30 @@ C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=OUTP}
 C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=OUTN}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=T2}
 C {devices/ipin.sym} -600 -300 0 0 {name=p6 lab=PHS}
+C {devices/ipin.sym} -600 -240 0 0 {name=p9 lab=GP}
+C {devices/ipin.sym} -600 -220 0 0 {name=p10 lab=GN}
 C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 -260 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=INP}
-T {2 pF: alpha near 0.85, and holds the comparator kickback against T2} 20 -10 0 0 0.15 0.15 {}
+T {1 pF: alpha 0.78 with the gates of 15 comparators, and holds their kickback against T2} 20 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=OUTP}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=INN}
 T {matched to CCP} 220 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l5 lab=PHSB}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l6 lab=VDD}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l7 lab=PHS}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l8 lab=VDD}
-T {local complement for the reset gates} 30 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 420 0 0 {name=l9 lab=PHSB}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l11 lab=PHS}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l12 lab=VSS}
-T {local complement for the reset gates} 30 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MRP l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l13 lab=OUTN}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l14 lab=T2}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l15 lab=PHS}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l15 lab=GP}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l16 lab=VSS}
-T {reset to T2 in track, opens on the PHS edge itself} 430 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MRPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=OUTN}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l18 lab=T2}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l19 lab=PHSB}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=VDD}
-T {PMOS half, full reset after the kick} 430 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate on the VINP booster: about 70 ohm, the comparator side follows T2 in track and opens with the CDAC switches} 430 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MRN l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l21 lab=OUTP}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l22 lab=T2}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l23 lab=PHS}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l23 lab=GN}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l24 lab=VSS}
 T {matched to MRP} 630 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MRNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l25 lab=OUTP}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=T2}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l27 lab=PHSB}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=VDD}
-T {matched to MRPP} 630 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 300 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 330 0 0 {name=l29 lab=D1}
 C {devices/lab_pin.sym} 170 270 0 0 {name=l30 lab=VDD}

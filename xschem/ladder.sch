@@ -19,27 +19,27 @@ C {devices/lab_pin.sym} -620 0 0 0 {name=l2 lab=LADENB}
 C {devices/lab_pin.sym} -580 -30 0 0 {name=l3 lab=VREFL}
 C {devices/lab_pin.sym} -580 0 0 0 {name=l4 lab=VREFL}
 T {40 um: 40 ohm at ss, included in RT} -570 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -340 0 0 0 {name=RT w=1u l=0.984u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -340 0 0 0 {name=RT w=1u l=1.333u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -340 -30 0 0 {name=l5 lab=NTOP}
 C {devices/lab_pin.sym} -340 30 0 0 {name=l6 lab=T4}
 T {RT = 2 k - 2 RS, less the top switch} -310 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -80 0 0 0 {name=RS4 w=1u l=2.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 0 0 0 {name=RS4 w=1u l=2.665u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l7 lab=T4}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l8 lab=T3}
-T {RS = alpha x 1 kohm: 80 mV step at alpha 0.8} -50 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 180 0 0 0 {name=RS3 w=1u l=2.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {755 ohm: 75.5 mV step, the coarse thresholds measured at tt with the full gate load} -50 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 0 0 0 {name=RS3 w=1u l=2.665u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 180 -30 0 0 {name=l9 lab=T3}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l10 lab=T2}
 T {span unit} 210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 0 0 0 {name=RS2 w=1u l=2.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 0 0 0 {name=RS2 w=1u l=2.665u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l11 lab=T2}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l12 lab=T1}
 T {span unit} 470 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RS1 w=1u l=2.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RS1 w=1u l=2.665u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l13 lab=T1}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l14 lab=T0}
 T {span unit} 730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RB w=1u l=20.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RB w=1u l=20.97u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l15 lab=T0}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l16 lab=NBOT}
 T {RB = 7 k - 2 RS, less the bottom switch} -570 240 0 0 0.2 0.2 {}
