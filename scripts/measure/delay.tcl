@@ -286,30 +286,43 @@ proc measure::plate_fit {vin_waveform plate_waveform windows {low -1e-9} {high 1
         }
     }
     set plate [resample $plate_times $plate_values $grid]
+    return [gain_delay_search $grid $plate $vin_times $vin_values $low $high plate]
+}
 
-    # Search the delay coarsely, then finely around the best
+# Fit values on a grid of instants as gain times the input delayed, from low to high
+#
+# The delay is searched in steps of 20 ps, then in steps of 1 ps around the
+# best, and a parabola through the three best points places it. A best delay
+# at an end of the search is an error, named after what was fitted. Returns a
+# dict with the delay, gain and rms error.
+proc measure::gain_delay_search {grid values vin_times vin_values low high what} {
+    if {$high - $low < 60e-12} {
+        error "delay search from $low to $high s is too short to fit"
+    }
+
+    # Search coarsely, then finely around the best
     set best {}
     set coarse 20e-12
     set count [expr {int(floor(($high - $low) / $coarse))}]
     for {set n 0} {$n <= $count} {incr n} {
         set delay [expr {$low + $n * $coarse}]
-        set score [plate_score $grid $plate $vin_times $vin_values $delay]
+        set score [plate_score $grid $values $vin_times $vin_values $delay]
         if {$best eq {} || [lindex $score 0] < [lindex $best 1]} {
             set best [list $n {*}$score]
         }
     }
     if {[lindex $best 0] == 0 || [lindex $best 0] == $count} {
-        error [format "plate fits best at %.0f ps, an end of the search from %.0f to %.0f ps" \
+        error [format "$what fits best at %.0f ps, an end of the search from %.0f to %.0f ps" \
                    [expr {($low + [lindex $best 0] * $coarse) * 1e12}] [expr {$low * 1e12}] [expr {$high * 1e12}]]
     }
     set middle [expr {$low + [lindex $best 0] * $coarse}]
     set residuals {}
     for {set n -20} {$n <= 20} {incr n} {
-        lappend residuals [lindex [plate_score $grid $plate $vin_times $vin_values [expr {$middle + $n * 1e-12}]] 0]
+        lappend residuals [lindex [plate_score $grid $values $vin_times $vin_values [expr {$middle + $n * 1e-12}]] 0]
     }
     set least [lsearch -exact -real $residuals [tcl::mathfunc::min {*}$residuals]]
     if {$least == 0 || $least == 40} {
-        error "plate fit does not settle within 20 ps of [format %.0f [expr {$middle * 1e12}]] ps"
+        error "$what fit does not settle within 20 ps of [format %.0f [expr {$middle * 1e12}]] ps"
     }
 
     # Place the minimum with a parabola through the best point and its neighbours
@@ -317,7 +330,7 @@ proc measure::plate_fit {vin_waveform plate_waveform windows {low -1e-9} {high 1
     set curve [expr {$before - 2.0 * $at + $after}]
     set shift [expr {$curve > 0 ? 0.5 * ($before - $after) / $curve : 0.0}]
     set delay [expr {$middle + ($least - 20 + $shift) * 1e-12}]
-    lassign [plate_score $grid $plate $vin_times $vin_values $delay] residual gain
+    lassign [plate_score $grid $values $vin_times $vin_values $delay] residual gain
     return [dict create delay $delay gain $gain rms [expr {sqrt($residual / [llength $grid])}]]
 }
 
