@@ -31,9 +31,11 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # Convert a full-scale sine at the typical corner and print the codes
+# Print the codes even when a row is missed, then exit with signoff's status
 convert: all
-	signoff sim signoff/estero.toml sine --corner tt
-	tclsh scripts/print_codes.tcl build/signoff/estero.sim.sine/spec/sine/tt/sine.txt
+	@status=0; signoff sim signoff/estero.toml sine --corner tt || status=$$?; \
+	tclsh scripts/print_codes.tcl build/signoff/estero.sim.sine/spec/sine/tt/sine.txt; \
+	exit $$status
 
 # Unit tests, then sign-off on every configuration
 test: all unit signoff
