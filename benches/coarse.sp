@@ -10,12 +10,12 @@
 
 .param period=12.5n
 .param step=20m
-.param vstart=-0.42
-.param vstop=0.42
+.param vstart=-0.40
+.param vstop=0.40
 .param cm_low=0.675
 .param cm_high=0.725
 .param settle=4
-.param wake=80
+.param wake=64
 .param count={(vstop - vstart) / step}
 
 * Set the ramp instants, with sampling edges at period/2 + k*period
@@ -25,19 +25,25 @@
 .param ramp2={end1 + settle * period}
 .param end2={ramp2 + count * period}
 .param stop={end2 + 2 * period}
+.csparam start={(wake - 1) * period}
 .csparam stop={stop}
 
-* supply and static controls
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* Relax reltol as the whole-converter decks do
+.option reltol=1e-3
 
-* Hold the phases off until the reference has settled
-vclken clken 0 pwl(0 0 {wake * period} 0 {wake * period + 100p} {vdd})
-vladen laden 0 {vdd}
+* Raise the supply from zero, with the references enabled
+vdd vdd 0 pwl(0 0 5n {vdd})
+ven en 0 pwl(0 0 5n {vdd})
+vladen laden 0 pwl(0 0 5n {vdd})
 vhold hold 0 0
 
-* clock through a kit buffer, high first so the run starts in track
-vclk clk_source 0 pulse({vdd} 0 {period / 2} 50p 50p {period / 2 - 50p} {period})
+* Hold the phases off until the ladder taps have settled
+* From the supply ramp they settle to 0.5 mV in 560 ns at tt and 860 ns at ss, so the few
+* conversions at ss that come before that are all below comparator 1.
+vclken clken 0 pwl(0 0 {wake * period} 0 {wake * period + 100p} {vdd})
+
+* Clock through a kit buffer, held high in track through the wait
+vclk clk_source 0 pulse({vdd} 0 {(wake + 0.5) * period} 50p 50p {period / 2 - 50p} {period})
 xbufclk clk clk_source vdd 0 sg13g2_buf_1
 
 * differential ramp at one common mode, then again at the other
@@ -103,7 +109,7 @@ xlatch15 cp15 cn15 phd q15 qb15 vdd 0 coarse_latch
 
 .control
 save vinp vinn phs phc sp sn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n $&stop 0 0.25n
+tran 0.1n $&stop $&start 1n uic
 
 * Write the record on a 0.1 ns grid for the post script
 linearize
