@@ -106,7 +106,10 @@ if {[catch {
         lassign $conversion fall rise end
         set strobe_at [dict create]
         foreach strobe {phc phd phf} {
-            set instant [measure::first_crossing $times [dict get $strobes $strobe] $level rise $fall $rise]
+            if {[catch {measure::first_crossing $times [dict get $strobes $strobe] $level rise $fall $rise} instant]} {
+                error [format "%s did not rise between the sampling edge at %.2f ns and CLK rise at %.2f ns" \
+                           [string toupper $strobe] [expr {$fall * 1e9}] [expr {$rise * 1e9}]]
+            }
             dict set strobe_at $strobe $instant
             dict set worst $strobe [expr {max([dict get $worst $strobe], $instant - $fall)}]
         }
