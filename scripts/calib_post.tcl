@@ -88,6 +88,10 @@ if {[catch {
         lappend fine [measure::waveform_at $times [column fine$n] $read]
     }
     set code [measure::latched_code $coarse $fine $level]
+
+    # Compare the held sample with the input at the edge, where the peak makes the track lag negligible
+    set held [measure::waveform_at $times [lindex $differences 0] [expr {$sample + 0.5e-9}]]
+    set sample_error [expr {abs($held - [measure::waveform_at $times $inputs $sample])}]
     set ideal [measure::ideal_code [measure::waveform_at $times $inputs $sample]]
     puts [format "calib_post: first sample after CAL at %.2f ns reads %d, ideal %d" [expr {$sample * 1e9}] $code $ideal]
 } message]} {
@@ -97,4 +101,5 @@ if {[catch {
 
 puts [format "cal_diff_max_uv = %.2f" [expr {$largest * 1e6}]]
 puts [format "cal_cm_error_mv = %.2f" [expr {$mode_error * 1e3}]]
+puts [format "first_sample_error_mv = %.2f" [expr {$sample_error * 1e3}]]
 puts "first_code_error = [expr {abs($code - $ideal)}]"
