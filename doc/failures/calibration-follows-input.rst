@@ -21,6 +21,6 @@ Fix
 A booster with EN low still sees PHS: its gate pull-down and the PMOS that joins the boosted
 plate to the gate are then both on, which draws about 150 uA a booster during each track phase
 of the calibration at ss and leaves the boosted plate at 0.83 V. The switch gates stay within
-20 mV of ground, so no input reaches the plates. The first sample after CAL falls is taken with
-that weaker boost: at ss it lands 14.8 mV under the input peak, against 6.3 mV at tt. Gating
-the booster's PGC pull-down with EN would remove both.
+20 mV of ground, so no input reaches the plates. Gating the booster's PGC pull-down with EN
+would remove the fight. The first sample after CAL falls lands 14.8 mV under the input peak at
+ss, against 6.3 mV at tt; the weaker boost is the likely cause, which has not been isolated.
