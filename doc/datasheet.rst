@@ -19,8 +19,9 @@ Ports
    * - VINP, VINN
      - in
      - Differential input, common mode 0.70 V +/- 25 mV, 0.8 V peak-to-peak differential full
-       scale. Each pin loads the driver with about 4.6 pF while CLK is high (estimate from the
-       drawn values: two 1.8 pF CDAC plates, the 1 pF coarse capacitor and the switch junctions).
+       scale. Each pin loads the driver with about 5.8 pF while CLK is high (estimate from the
+       drawn values: two 1.8 pF CDAC plates, the 1 pF coarse capacitor, the 1.2 pF boost
+       capacitor that the bootstrap lifts onto the input, and the switch junctions).
    * - CLK
      - in
      - Sample clock. The input is tracked while CLK is high and sampled on its falling edge.
@@ -59,6 +60,15 @@ reference settles while the conversion clock is held off. The controller then st
 trims the seven fine comparators with their inputs shorted (four bits each, MSB first, three
 decisions a bit with the majority kept) and raises VALID 86 clocks after the reset release. The
 trim codes are kept through every sleep.
+
+While CAL is high the input is not sampled: the bootstrapped switches stay off and the four
+CDAC plates are shorted and held at the ladder's middle tap, so the trim codes do not depend on
+what drives the input during the start. You can therefore leave the input running.
+
+The CDAC reference VREFC carries the same charge at every conversion, because complement units
+switch whenever a CDAC unit does not. While no conversion runs (before the clock starts and
+under CAL), an internal load draws that charge's average current from VREFC, so the reference
+sees no step when conversions begin. This costs about 0.3 mW of the analog power at 80 MS/s.
 
 Sleep and wake
 --------------

@@ -185,9 +185,12 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - W5
      - PHF came 4.3 ns (tt) and 5.2 ns (ss) after CLK fell.
      - serious
-     - See the ``timing`` bench.
-     - ``timing`` bench prints the strobe delays and ``fine_margin_ns`` at 80 and
-       100 MS/s at every corner.
+     - Not mended. clkgen is unchanged, because PHC must wait for coarse_front's input tie
+       and the chain after PHD already matches the CDAC settling time; an earlier PHC broke
+       the coarse decision at tt. The other cells must meet their own timing budget first.
+     - ``timing`` bench prints the strobe delays, ``coarse_margin_ns``, ``cdac_margin_ns``
+       and ``fine_margin_ns`` at 80 and 100 MS/s at every corner, with goals of 0.5 ns on the
+       fine margin.
    * - W6
      - The bootstrap gave 0.80 V of Vgs at ss and a track gain of 0.987.
      - serious

@@ -5,8 +5,10 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
-Full run, 2026-12-20
---------------------
+First full run, 2026-12-20
+--------------------------
+
+This run judged the first cut, before the repairs below. Its figures describe that design only.
 
 ``.ci/run`` in a fresh clone of commit 71ee2cd, which runs ``signoff run signoff/estero.toml``
 on 8 cores. The figures below were read from its run folders (``post.log`` and ``run.log`` of
@@ -81,6 +83,34 @@ not start with ``uic``). The wake at ff, ctrl_smoke and the 100 MS/s
 ramp at ss were still running when these figures were read; their figures are in that run's
 report, not here. ctrl_smoke was also run alone with ``signoff sim`` at tt, ss and ff:
 code_misses 0 at each.
+
+Runs used for the repairs
+-------------------------
+
+These ran while the front end, the reference load and the controller's form were repaired,
+each with ``signoff sim`` or by hand at one corner, and are not repeated in CI.
+
+- Front end by hand (bootswitch x2, coarse_front, ladder from a 0.9 V source, 15 comp_coarse,
+  cap_cmim stand-ins for the plates, full-scale sine near Nyquist, tt, 350 ns). With the
+  first-cut T2 transmission gates replaced by boosted 8 um NMOS and an 8 um coarse leg: coarse
+  sample 368 ps and plates 234 ps behind the source, skew 134 ps, alpha 0.781. With 16 um and
+  12 um: skew +20 ps; with 24 um and 16 um: skew -30 ps. The design takes 20 um and 12 um.
+  Track gain of the plates against the pin 0.99957 with the 1.2 pF boost capacitor.
+- The same front end with a staircase of 20 mV steps, run four times with 5 mV offsets: the
+  coarse thresholds came out 1.05 to 1.075 times their ideal values with the 80 mV ladder
+  step, so the step became 75.5 mV.
+- sine at tt with the new front end and the first-cut VREFC load: code_error_max 3, VREFC
+  swinging between 0.862 and 0.900 V with the code pattern (``sine_nodes.txt``).
+- sine at tt with the complement units and a 110 uA refload: code_error_max 1 (convert_tt
+  met), analog_mw 1.145, track_gain 0.99405 against the source, plate_delay_ps 367.8,
+  aperture_ps 135.8, delay_ps 127; VREFC fell 11.6 mV in the second clock after CAL fell,
+  which set refload to 290 uA. 14,876 timepoints, about 43 minutes on a loaded machine.
+- loop at 290 uA: pm_vrefc_full_deg 54.85, 57.05 and 54.8 at tt, ss and ff; vrefc_load_mv
+  2.43 at tt from no load to 290 uA.
+- sine at tt and ss with the controller as XSPICE gates and the first-cut analog core:
+  the same figures at tt as the d_cosim form (7 LSB, 960 ps, 0.817 mW), and the ss run not
+  void (26 LSB). Stopped at 1 us side by side, the two forms took 877 s and 895 s with 6,737
+  and 6,764 timepoints.
 
 Block runs used for the first cut
 ---------------------------------
