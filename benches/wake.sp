@@ -10,8 +10,9 @@ estero-subrange wake after a long sleep
 
 .include converter.inc
 
-* Stop the clock after the two rising edges that sleep entry needs
-vclk clk_run clk_source pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk} {asleep+1})
+* Stop the clock after the two rising edges that sleep entry needs. The source is stacked on
+* vwake with its positive node on clk_source, so that the two pulse trains add.
+vclk clk_source clk_run pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk} {asleep+1})
 
 * Restart it while SLEEP is still high, so clkgen's gating is seen in the sleep current
 vwake clk_run 0 pulse(0 {vddd} {awake*tclk} 50p 50p {tclk/2-50p} {tclk} {clocked+after+1})
