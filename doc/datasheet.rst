@@ -85,8 +85,9 @@ node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the w
 Specifications
 --------------
 
-The figures are from the schematic, in the full run listed in ``doc/runs.rst``. The converter
-does not meet its code-error rows yet; ``signoff/pending`` gives each open row with its figure.
+The figures are from the schematic, in the full run after the repairs listed in
+``doc/runs.rst``. The converter meets its code rows at tt and ff but not at ss, where the coarse
+front end is too slow; ``signoff/pending`` gives each open row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -102,16 +103,22 @@ does not meet its code-error rows yet; ``signoff/pending`` gives each open row w
      - 80 MS/s
    * - Analog supply power
      - tt, 1.2 V, 27 C, full-scale sine
-     - 0.817 mW (limit 1.2 mW)
+     - 1.157 mW (limit 1.2 mW)
+   * - Analog sleep current
+     - ff, 1.32 V, 85 C, 100 us sleep
+     - 1.77 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
      - tt / ff
-     - 7 / 4 LSB (limit 1 LSB, not met)
+     - 1 / 1 LSB (limit 1 LSB); no figure at ss
    * - Largest code error, slow ramp
-     - tt / ff
-     - 2 / 1 LSB (limit 1 LSB, met at ff only)
+     - tt / ss / ff
+     - 1 / 10 / 1 LSB (limit 1 LSB)
    * - First valid code after reset release
-     - tt / ff
-     - 134 / 86 clocks (limit 96)
+     - tt / ss / ff
+     - 86 / 159 / 86 clocks (limit 96)
+   * - First valid code after a 100 us sleep
+     - tt / ss / ff
+     - 6 / 15 / 6 clocks (limit 8)
    * - Fine offset after trim, 16 samples
      - tt
      - 2.94 mV worst (limit 4 mV)
@@ -120,4 +127,4 @@ does not meet its code-error rows yet; ``signoff/pending`` gives each open row w
      - 958 / 879 / 1027 ns (limit 1000 ns)
    * - Least phase margin of the reference loops
      - tt / ss / ff
-     - 59.7 / 63.2 / 54.9 deg (limit 45 deg)
+     - 54.9 / 57.1 / 54.8 deg (limit 45 deg)

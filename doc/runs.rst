@@ -5,6 +5,89 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Full run after the repairs, 2026-12-20
+--------------------------------------
+
+``.ci/run`` in a fresh clone of commit 68fb4b2 with an empty HOME, on 8 cores that also ran
+the wake rerun below and a helper's block runs, so every deck shared its core for part of the
+run and its CPU time reads high. The figures were read from the run folders. The wake deck of
+that commit never ran its clock through the cold start (its two clock sources were stacked
+with opposite signs), so its wake figures come from ``signoff sim signoff/estero.toml wake``
+on the next commit, which mends only that deck, run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Analysis time
+   * - sine
+     - tt
+     - code_error_max 1, analog_mw 1.1574, delay_ps 124.0, plate_delay_ps 369.0,
+       aperture_ps 135.0, track_gain 0.99426
+     - 3,584 s
+   * - sine
+     - ss
+     - no figure: 'Timestep too small' at 2.89 ns, during the supply ramp
+     - 47 s
+   * - sine
+     - ff
+     - code_error_max 1, analog_mw 1.4097, delay_ps 193.3, plate_delay_ps 320.6,
+       aperture_ps 97.4, track_gain 0.99647
+     - 3,629 s
+   * - ramp
+     - tt, ss, ff
+     - code_error_max 1, 10, 1; cold_clocks 86, 159, 86; cold_wrong_valid 0, 44, 0
+     - 5,199 s, 5,174 s, 5,106 s
+   * - wake (rerun)
+     - tt, ss, ff
+     - wake_clocks 6, 15, 6; wake_wrong_valid 0, 2, 0; sleep_ua 0.062, 0.005, 1.770;
+       vrefc_drop_mv -37.3, -15.9, -13.5 (VREFC rises in sleep)
+     - 3,284 s, 3,242 s, 3,308 s
+   * - trim
+     - tt, 16 samples
+     - offset_before_mv 2.88 to 9.12, offset_after_mv 0.94 to 2.94
+     - a few minutes a sample
+   * - loop
+     - tt, ss, ff
+     - phase_margin_deg 54.85, 57.05, 54.80 (the VREFC loop at 290 uA)
+     - under 1 min
+   * - startup
+     - tt, ss, ff
+     - settle_ns 958.1, 878.9, 1026.6
+     - under 1 min
+   * - vrefc_load
+     - tt, ss, ff
+     - vrefc_load_mv 2.43, 2.44, 2.61 (no load to 290 uA)
+     - under 1 min
+   * - cdac
+     - tt, ss, ff
+     - vrefc_dip_k0_mv 2.33, 1.46, 2.86; vrefc_dip_k15_mv 1.35, 0.33, 2.09; the code-8 dip
+       and the MOS share are still measured wrongly (``signoff/pending`` row cdac_bench)
+     - about 20 min
+   * - skew
+     - tt, ss, ff
+     - coarse_skew_ps 8.56, 160.08, 7.41; alpha 0.7838, 0.4872, 0.7741; plate_delay_ps
+       237.9, 295.0, 209.6
+     - about 7 min
+   * - coarse
+     - tt
+     - alpha 0.7876, err_max_cm675_mv 20.13, err_max_cm725_mv 10.13 (20 mV steps, so each
+       threshold error is known to +/-10 mV)
+     - about 14 min
+   * - timing
+     - tt, ss, ff at 80 MS/s
+     - PHC 1.046, 1.434, 0.830 ns; PHD 2.263, 2.841, 1.943 ns; PHF 4.328, 5.198, 3.854 ns;
+       coarse_margin_ns 0.608, 0.128, 0.613; cdac_margin_ns 0.420, 0.131, 0.630;
+       fine_margin_ns 1.209, 0.031, 1.814
+     - about 5 min
+   * - timing
+     - tt, ss, ff at 100 MS/s
+     - fine_margin_ns -0.044, no figure (PHF after CLK rises), 0.565
+     - about 5 min
+CALIBROWS
+
 First full run, 2026-12-20
 --------------------------
 
