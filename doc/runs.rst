@@ -72,10 +72,11 @@ on the next commit, which mends only that deck, run beside it.
        237.9, 295.0, 209.6
      - about 7 min
    * - coarse
-     - tt
-     - alpha 0.7876, err_max_cm675_mv 20.13, err_max_cm725_mv 10.13 (20 mV steps, so each
-       threshold error is known to +/-10 mV)
-     - about 14 min
+     - tt, ss, ff
+     - alpha 0.7876, 0.4780, 0.7830; err_max_cm675_mv 20.13, 140.12, 10.07;
+       err_max_cm725_mv 10.13, 160.12, 10.07 (20 mV steps, so each threshold error is known to
+       +/-10 mV)
+     - about 14 to 22 min
    * - timing
      - tt, ss, ff at 80 MS/s
      - PHC 1.046, 1.434, 0.830 ns; PHD 2.263, 2.841, 1.943 ns; PHF 4.328, 5.198, 3.854 ns;
@@ -86,7 +87,19 @@ on the next commit, which mends only that deck, run beside it.
      - tt, ss, ff at 100 MS/s
      - fine_margin_ns -0.044, no figure (PHF after CLK rises), 0.565
      - about 5 min
-CALIBROWS
+   * - calib
+     - tt, ss, ff
+     - cal_diff_max_uv 7.75, 27.43, 4.13; first_code_error 0, 0, 0; cal_cm_error_mv 1.01,
+       6.77, 7.25
+     - about 12 min
+   * - ctrl_smoke
+     - tt, ss, ff
+     - not run in the full run; ``signoff sim`` gave code_misses 0 at each corner
+     -
+   * - ramp at 100 MS/s (rate_100, stretch)
+     - ss
+     - still running when these figures were read
+     - over 55 min
 
 First full run, 2026-12-20
 --------------------------
