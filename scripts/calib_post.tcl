@@ -10,22 +10,10 @@ set strobes_needed 8
 # The first strobe follows the operating point and is not judged
 set skipped_strobes 1
 
-# Read a setting as a number
-proc setting {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return [measure::number $::env($name) $name]
-}
-
 # Return one column of the record by name
 proc column {name} {
     global record names
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        error "the record has no column $name"
-    }
-    return [measure::column $record $index]
+    return [measure::named_column $record $names $name]
 }
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
@@ -41,7 +29,7 @@ for {set n 1} {$n <= $fine_count} {incr n} {
 if {[catch {
     puts "calib_post: reading $path"
     set record [offset::read_table $path $names]
-    set level [expr {[setting SIGNOFF_VDD] / 2.0}]
+    set level [expr {[measure::setting SIGNOFF_VDD] / 2.0}]
     set times [column time]
     set clock [column clk]
     set cal [column cal]

@@ -7,14 +7,6 @@ source [file join [file dirname [info script]] measure sleep.tcl]
 set delay_span 150e-12
 set failures 0
 
-# Read an environment setting as a number
-proc setting {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return [measure::number $::env($name) $name]
-}
-
 # Print one figure
 proc report {name format value} {
     puts "$name = [format $format $value]"
@@ -36,7 +28,7 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 # Read the record and its conversions
 if {[catch {
     set record [measure::load_converter_record [file join $folder $bench.txt] $bench]
-    set level [expr {[setting SIGNOFF_VDDD] / 2.0}]
+    set level [expr {[measure::setting SIGNOFF_VDDD] / 2.0}]
     set times [dict get $record times]
     set edges [measure::crossings $times [dict get $record clock] $level rise]
     set releases [measure::crossings $times [dict get $record reset] $level rise]
@@ -103,7 +95,7 @@ switch -- $bench {
 
         # Average the analog supply power over the judged samples
         figures analog_mw {
-            report analog_mw %.4f [measure::analog_mw $supply [lindex $samples 0] [lindex $samples end] [setting SIGNOFF_VDD]]
+            report analog_mw %.4f [measure::analog_mw $supply [lindex $samples 0] [lindex $samples end] [measure::setting SIGNOFF_VDD]]
         }
     }
     ramp {

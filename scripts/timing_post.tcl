@@ -15,22 +15,10 @@ set kick_guard 20e-12
 # The first conversion starts from the operating point and only sets the latches
 set skipped_conversions 1
 
-# Read a setting as a number
-proc setting {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return [measure::number $::env($name) $name]
-}
-
 # Return one column of the record by name
 proc column {name} {
     global record names
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        error "the record has no column $name"
-    }
-    return [measure::column $record $index]
+    return [measure::named_column $record $names $name]
 }
 
 # Report one figure in nanoseconds
@@ -51,7 +39,7 @@ for {set n 1} {$n <= $fine_count} {incr n} {
 if {[catch {
     puts "timing_post: reading $path"
     set record [offset::read_table $path $names]
-    set level [expr {[setting SIGNOFF_VDD] / 2.0}]
+    set level [expr {[measure::setting SIGNOFF_VDD] / 2.0}]
     set times [column time]
     set clock [column clk]
     set strobes [dict create]

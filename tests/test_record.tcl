@@ -65,4 +65,16 @@ check_error {measure::read_wrdata [file join $here cases no_such_record.txt] 2} 
 check_error {measure::crossings {0 1} {0 1} 0.5 up} "unknown direction"
 check_error {measure::logic_at $times $valid 30e-9 0.6} "instant outside the record"
 
+puts "test_record: columns by name and settings"
+set named_rows {{0.0 1.0 2.0} {1.0 3.0 4.0}}
+check [expr {[attempt {measure::named_column $named_rows {time a b} b}] eq {2.0 4.0}}] "column b by name"
+check [expr {[attempt {measure::named_column $named_rows {time a b} a}] eq {1.0 3.0}}] "column a by name"
+check_error {measure::named_column $named_rows {time a b} c} "unknown column name"
+set env(ESTERO_TEST_SETTING) 1.08
+check_near [attempt {measure::setting ESTERO_TEST_SETTING}] 1.08 1e-12 "setting read as a number"
+set env(ESTERO_TEST_SETTING) 1,08
+check_error {measure::setting ESTERO_TEST_SETTING} "garbled setting"
+unset env(ESTERO_TEST_SETTING)
+check_error {measure::setting ESTERO_TEST_SETTING} "missing setting"
+
 finish

@@ -13,6 +13,14 @@ proc measure::number {value what} {
     return [expr {double($value)}]
 }
 
+# Read an environment setting as a number
+proc measure::setting {name} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+    return [number $::env($name) $name]
+}
+
 # Check that a value is a converter code
 proc measure::code_value {code} {
     variable bits

@@ -50,6 +50,15 @@ proc measure::column {rows index} {
     return $values
 }
 
+# Return one column of rows by its name in a list of column names
+proc measure::named_column {rows names name} {
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        error "the record has no column $name"
+    }
+    return [column $rows $index]
+}
+
 # Find the instants where a waveform crosses a level in one direction
 proc measure::crossings {times values level direction} {
     if {$direction ni {rise fall}} {
