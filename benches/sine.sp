@@ -12,9 +12,10 @@ estero-subrange sine near Nyquist
 * Run the clock from power-up
 vclk clk_source 0 pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk})
 
-* Drive a full-scale sine in antiphase, hold SLEEP low
-vinp vinp_source 0 sin(0.70 {amplitude/2} {fin})
-vinn vinn_source 0 sin(0.70 {-amplitude/2} {fin})
+* Drive a full-scale sine in antiphase, hold SLEEP low. The sine starts one period late, so the
+* pins stay at the common mode through the supply ramp, where a moving input stalled the ss run.
+vinp vinp_source 0 sin(0.70 {amplitude/2} {fin} {1/fin})
+vinn vinn_source 0 sin(0.70 {-amplitude/2} {fin} {1/fin})
 vsleep sleep_source 0 0
 
 .control
