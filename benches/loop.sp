@@ -2,6 +2,7 @@
 
 .include ../build/netlist/refgen.spice
 .include ../build/netlist/ladder.spice
+.include ../build/netlist/refcap.spice
 
 * give floating nodes of the disabled logic a path to ground so that the operating point converges
 .option rshunt=1e12
@@ -10,13 +11,16 @@
 * solver drops into the transient fallback, which lands in a wrong state
 .option itl1=400
 
-* one refgen per loop, with the CDAC reserve, a DC load on VREFC and the ladder
+* one refgen per loop, with the four parts of the VREFC reserve, a DC load on VREFC and the ladder
 .subckt refgen_loaded vrefc vrefl vdd laden iload=0
 ren vdd en 1k
 vhold hold 0 0
 xref vrefc vrefl en hold vdd 0 refgen
 xlad vrefl t0 t1 t2 t3 t4 laden 0 ladder
-cload vrefc 0 200p
+xcap1 vrefc 0 refcap
+xcap2 vrefc 0 refcap
+xcap3 vrefc 0 refcap
+xcap4 vrefc 0 refcap
 iload vrefc 0 {iload}
 .ends
 

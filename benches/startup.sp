@@ -2,6 +2,7 @@
 
 .include ../build/netlist/refgen.spice
 .include ../build/netlist/ladder.spice
+.include ../build/netlist/refcap.spice
 
 * enable case: supply up first, EN rises at 2 us
 vdda sa 0 pwl(0 0 100n {vdd})
@@ -13,7 +14,10 @@ vholda holda 0 0
 xrefa vrefca vrefla ena holda vdda 0 refgen
 vsensea vrefla vladtopa 0
 xlada vladtopa t0a t1a t2a t3a t4a lada 0 ladder
-cloada vrefca 0 200p
+xcapa1 vrefca 0 refcap
+xcapa2 vrefca 0 refcap
+xcapa3 vrefca 0 refcap
+xcapa4 vrefca 0 refcap
 
 * ramp case: supply 0 to full over 10 us with EN tied high
 vddb sb 0 pwl(0 0 10u {vdd})
@@ -23,7 +27,10 @@ rladb vddb ladb 1k
 vholdb holdb 0 0
 xrefb vrefcb vreflb enb holdb vddb 0 refgen
 xladb vreflb t0b t1b t2b t3b t4b ladb 0 ladder
-cloadb vrefcb 0 200p
+xcapb1 vrefcb 0 refcap
+xcapb2 vrefcb 0 refcap
+xcapb3 vrefcb 0 refcap
+xcapb4 vrefcb 0 refcap
 
 .control
 tran 1n 14u 0 1n
