@@ -25,7 +25,8 @@ vdd vdd 0 pwl(0 0 5n {vdd})
 vbench vbench 0 pwl(0 0 5n {vdd})
 
 * Run the clock through a kit buffer, gated until the reference has settled
-vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+* Start the source two periods before the gate opens, because each edge in the wait costs timepoints.
+vclk clk_source 0 pulse(0 {vdd} {(first-2)*tclk} 50p 50p {tclk/2-50p} {tclk})
 xbclk clk clk_source vbench 0 sg13g2_buf_2
 vclken clken 0 pwl(0 0 {first*tclk} 0 {first*tclk+100p} {vdd})
 xclk clk clken phs phc phd phf vdd 0 clkgen
@@ -108,7 +109,7 @@ xfine7 ap bp bp bp bp bp bp bp an bn bn bn bn bn bn bn 0 vdd vdd vdd phf f7 vdd 
 xfine34 ap an bp bn 0 vdd vdd vdd 0 vdd vdd vdd phf f3 f4 vdd 0 fine_pair
 
 .control
-tran 50p 1.55u 0 1n uic
+tran 50p 1.54u 0 1n uic
 let ck = 12.5e-9
 let first = 100
 
