@@ -5,7 +5,7 @@ Controller logic smoke test
 
 .param tclk=12.5n trelease=24n first_edge=30n
 * Clocks from reset release to VALID, as the controller counts them
-.param cold=54
+.param cold=86
 .param tchange={first_edge+(cold+7)*tclk-tclk/2}
 .param tstop={first_edge+(cold+14)*tclk}
 

@@ -2,7 +2,7 @@ estero-subrange slow ramp after cold start
 
 .param fs_mhz=80
 .param tclk={1u/fs_mhz} trelease=20n
-.param cold=60 samples=64 span=0.81
+.param cold=92 samples=64 span=0.81
 .param tramp={trelease+cold*tclk}
 .csparam tstop={tramp+(samples+3)*tclk}
 

@@ -4,7 +4,7 @@ estero-subrange sine near Nyquist
 .param tclk={1u/fs_mhz} trelease=20n
 .param samples=32 cycles=15 amplitude=0.396
 .param fin={cycles*fs_mhz*1e6/samples}
-.param cold=60
+.param cold=92
 .csparam tstop={trelease+(cold+samples+3)*tclk}
 
 .include converter.inc

@@ -14,14 +14,23 @@ set vdd $env(SIGNOFF_VDD)
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set period 12.5e-9
 
+# The clock rises 3 ns into each period and the table is read 5.5 ns later
+set strobe_time 3e-9
+set read_time 8.5e-9
+
+# First and last strobe of a ramp
+proc ramp_times {strobes} {
+    global period strobe_time
+    return [list [expr {$period + $strobe_time}] [expr {$strobes * $period + $strobe_time}]]
+}
+
 # Write one deck; every run uses the same devices in the same order, so the sample keeps its mismatch
 proc write_deck {path code_a code_b ramp_mv strobes table} {
-    global env vdd stdcells period
+    global env vdd stdcells period strobe_time read_time
     set stop [expr {($strobes + 1) * $period}]
 
     # ramp the differential input from -ramp_mv to +ramp_mv across the strobes
-    set first [expr {$period + 3e-9}]
-    set last [expr {$strobes * $period + 3e-9}]
+    lassign [ramp_times $strobes] first last
     set half [expr {$ramp_mv / 2000.0}]
     set wave [format "pwl(0 %.6g %.6g %.6g %.6g %.6g)" [expr {-$half}] $first [expr {-$half}] $last $half]
 
@@ -43,7 +52,7 @@ proc write_deck {path code_a code_b ramp_mv strobes table} {
 vsup vdd 0 $vdd
 
 * strobe through a kit buffer, 50 ps edges
-vclk clk 0 pulse(0 $vdd 3n 50p 50p 6.2n [format %g $period])
+vclk clk 0 pulse(0 $vdd [format %g $strobe_time] 50p 50p 6.2n [format %g $period])
 xbuf phf clk vdd 0 sg13g2_buf_4
 
 * one common-mode source through rppd, plates shorted unless the ramp is on
@@ -66,7 +75,7 @@ xloadb loadb qb vdd 0 sg13g2_buf_1
 * keep the internal step at 20 ps; a 1 mV decision flips with coarser steps
 .control
 save qa qb p n
-tran [format %g $period] [format %g $stop] 8.5n 20p
+tran [format %g $period] [format %g $stop] [format %g $read_time] 20p
 linearize v(qa) v(qb) v(p) v(n)
 let vin_mv = 1000 * (v(p) - v(n))
 set wr_singlescale
@@ -97,16 +106,27 @@ proc simulate {name code_a code_b ramp_mv strobes} {
     }
 
     # drop the first strobe, which resolves the latches from their power-up state
-    return [lrange [offset::read_table $table {vin_mv v(qa) v(qb)}] 1 end]
+    return [lrange [offset::read_table $table {time vin_mv v(qa) v(qb)}] 1 end]
 }
 
-# Measure both slices' offsets with a slow ramp
+# Measure both slices' offsets with a slow ramp. Each decision is paired with the
+# input at its strobe, not at the later read, which would add the ramp's slope times 5.5 ns.
 proc ramp_offsets {name code_a code_b ramp_mv strobes} {
-    global vdd
+    global vdd read_time strobe_time
     set rows [simulate $name $code_a $code_b $ramp_mv $strobes]
-    set inputs [lmap row $rows {lindex $row 0}]
+    lassign [ramp_times $strobes] first last
+    set inputs {}
+    foreach row $rows {
+        lassign $row time read
+        set expected [offset::ramp_value $time $first $last [expr {-$ramp_mv}] $ramp_mv]
+        if {abs($read - $expected) > 0.01} {
+            puts stderr "trim: $name reads [format %.3f $read] mV at [format %.4g $time] s against [format %.3f $expected] mV from its ramp"
+            exit 1
+        }
+        lappend inputs [offset::ramp_value [expr {$time - $read_time + $strobe_time}] $first $last [expr {-$ramp_mv}] $ramp_mv]
+    }
     set result {}
-    foreach column {1 2} {
+    foreach column {2 3} {
         set decisions [offset::decisions [lmap row $rows {lindex $row $column}] [expr {$vdd / 2}]]
         lappend result [offset::transition $inputs $decisions]
     }
@@ -115,8 +135,8 @@ proc ramp_offsets {name code_a code_b ramp_mv strobes} {
 
 # Offset before trim, averaged over the two middle codes
 puts "trim: ramp at codes 0111 and 1000"
-set low [ramp_offsets ramp_0111 7 7 40.0 41]
-set high [ramp_offsets ramp_1000 8 8 40.0 41]
+set low [ramp_offsets ramp_0111 7 7 24.0 25]
+set high [ramp_offsets ramp_1000 8 8 24.0 25]
 set before {}
 foreach a $low b $high slice {A B} {
     set middle [expr {($a + $b) / 2.0}]
@@ -130,7 +150,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
     set trial [lmap code $codes {expr {$code | (1 << $bit)}}]
     set rows [simulate search_bit$bit {*}$trial 0.0 3]
     set next {}
-    foreach code $trial column {1 2} {
+    foreach code $trial column {2 3} {
         set votes [offset::decisions [lmap row $rows {lindex $row $column}] [expr {$vdd / 2}]]
         if {[offset::majority $votes]} {
             set code [expr {$code & ~(1 << $bit)}]

@@ -2,7 +2,7 @@ estero-subrange wake after a long sleep
 
 .param fs_mhz=80
 .param tclk={1u/fs_mhz} trelease=20n
-.param cold=60 before=4 pause=8000 clocked=8 after=16
+.param cold=92 before=4 pause=8000 clocked=8 after=16
 .param swing=0.3675
 .param asleep={cold+before+2}
 .param awake={asleep+pause}

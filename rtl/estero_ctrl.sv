@@ -24,7 +24,7 @@ module estero_ctrl (
 );
 
   // Set the counts in clocks
-  localparam int START_CLOCKS   = 52;
+  localparam int START_CLOCKS   = 84;
   localparam int WAKE_CLOCKS    = 6;
   localparam int CORE_CLOCKS    = 80;
   localparam int REFRESH_CLOCKS = 20;

@@ -7,7 +7,7 @@ module tb_estero_ctrl;
   localparam real COARSE_DELAY  = 1.6;
   localparam real FINE_DELAY    = 4.0;
   localparam real SLEEP_NS      = 100_000.0;
-  localparam int  COLD_CLOCKS   = 54;
+  localparam int  COLD_CLOCKS   = 86;
   localparam int  COLD_LIMIT    = 96;
   localparam int  SEARCH_CLOCKS = 16;
   localparam int  WAKE_CLOCKS   = 6;

@@ -60,6 +60,17 @@ check [near [attempt {offset::transition {8 7 6 5 4 3 2 1} {1 1 1 0 1 0 0 0}}] 4
 check_error {offset::transition {1 2 3 4 5 6} {0 0 1 0 0 0}} "a lone 1 among zeros"
 check_error {offset::transition {1 2 3 4 5 6} {1 0 0 0 0 0}} "a single 1 below the zeros"
 
+# Check the ramp value at the strobes: -20 mV until 15.5 ns, +20 mV from 515.5 ns
+puts "ramp value"
+check [near [offset::ramp_value 3e-9 15.5e-9 515.5e-9 -20 20] -20.0] "before the ramp"
+check [near [offset::ramp_value 15.5e-9 15.5e-9 515.5e-9 -20 20] -20.0] "at its start"
+check [near [offset::ramp_value 28e-9 15.5e-9 515.5e-9 -20 20] -19.0] "one strobe in, one step of 1 mV"
+check [near [offset::ramp_value 265.5e-9 15.5e-9 515.5e-9 -20 20] 0.0] "half way"
+check [near [offset::ramp_value 600e-9 15.5e-9 515.5e-9 -20 20] 20.0] "after its end"
+check [near [offset::ramp_value 28e-9 15.5e-9 515.5e-9 20 -20] 19.0] "a falling ramp"
+check_error {offset::ramp_value 28e-9 515.5e-9 15.5e-9 -20 20} "end before start"
+check_error {offset::ramp_value 28e-9 15.5e-9 abc -20 20} "a word for a time"
+
 # Check that bad inputs are refused
 puts "bad inputs"
 check_error {offset::read_table [file join $cases offset_absent.txt] {vin_mv v(qa)}} "missing table"

@@ -181,10 +181,10 @@ C {devices/lab_pin.sym} -100 1810 0 0 {name=l103 lab=VBNC}
 C {devices/lab_pin.sym} -60 1840 0 0 {name=l104 lab=VSS}
 C {devices/lab_pin.sym} -60 1810 0 0 {name=l105 lab=VSS}
 T {16/1 um: 6 uA bias diode, weak inversion keeps VBN near 0.3 V for the thick-oxide switches} -50 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 180 1810 0 0 {name=CPG model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 1810 0 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1780 0 0 {name=l106 lab=PG}
 C {devices/lab_pin.sym} 180 1840 0 0 {name=l107 lab=VDD}
-T {0.06 pF: the mirror gates already load PG, more slows the start tail at tt and ss} 210 1850 0 0 0.2 0.2 {}
+T {0.6 pF: dominant pole of the core loop} 210 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 2010 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 2040 0 0 {name=l108 lab=PG}
 C {devices/lab_pin.sym} -620 2010 0 0 {name=l109 lab=EN}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} -320 3230 0 0 {name=l167 lab=VSS}
 T {inverter} -310 3270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -80 3230 0 0 {name=MP15 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 3260 0 0 {name=l168 lab=HN}
-C {devices/lab_pin.sym} -100 3230 0 0 {name=l169 lab=LINKB}
+C {devices/lab_pin.sym} -100 3230 0 0 {name=l169 lab=OPEN}
 C {devices/lab_pin.sym} -60 3200 0 0 {name=l170 lab=VBG}
 C {devices/lab_pin.sym} -60 3230 0 0 {name=l171 lab=VDD}
 T {10/0.45 um thick oxide: passes 0.9 V at ss, fA of leakage with its gate at VDD} -50 3270 0 0 0.2 0.2 {}
@@ -399,14 +399,14 @@ C {devices/lab_pin.sym} -60 4670 0 0 {name=l242 lab=VSS}
 C {devices/lab_pin.sym} -60 4640 0 0 {name=l243 lab=VSS}
 T {24/1 um: 9 uA bleed keeps the pass gm up with no CDAC load} -50 4680 0 0 0.2 0.2 {}
 T {Fast charge} -700 4990 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 5050 0 0 {name=MN40 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 5050 0 0 {name=MN40 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 5020 0 0 {name=l244 lab=DD}
 C {devices/lab_pin.sym} -620 5050 0 0 {name=l245 lab=FBC}
 C {devices/lab_pin.sym} -580 5080 0 0 {name=l246 lab=TD}
 C {devices/lab_pin.sym} -580 5050 0 0 {name=l247 lab=VSS}
-T {1/1 um, matched to MN41: trips 8 to 18 mV below VBG, which the charge ramp takes up} -570 5090 0 0 0.2 0.2 {}
+T {1.5/1 um against 1/1 um: trips 15 to 25 mV below VBG} -570 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 5050 0 0 {name=MN41 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 5020 0 0 {name=l248 lab=OV}
+C {devices/lab_pin.sym} -320 5020 0 0 {name=l248 lab=OD}
 C {devices/lab_pin.sym} -360 5050 0 0 {name=l249 lab=VBG}
 C {devices/lab_pin.sym} -320 5080 0 0 {name=l250 lab=TD}
 C {devices/lab_pin.sym} -320 5050 0 0 {name=l251 lab=VSS}
@@ -416,31 +416,31 @@ C {devices/lab_pin.sym} -60 5020 0 0 {name=l252 lab=DD}
 C {devices/lab_pin.sym} -100 5050 0 0 {name=l253 lab=FBC}
 C {devices/lab_pin.sym} -60 5080 0 0 {name=l254 lab=TH}
 C {devices/lab_pin.sym} -60 5050 0 0 {name=l255 lab=VSS}
-T {8/1 um: switched in once charged, so a restart needs 110 to 145 mV of droop} -50 5090 0 0 0.2 0.2 {}
+T {8/1 um: switched in once charged, so a restart needs 60 mV of droop} -50 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 5050 0 0 {name=MN38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 5020 0 0 {name=l256 lab=TH}
 C {devices/lab_pin.sym} 160 5050 0 0 {name=l257 lab=CHGB}
 C {devices/lab_pin.sym} 200 5080 0 0 {name=l258 lab=TD}
 C {devices/lab_pin.sym} 200 5050 0 0 {name=l259 lab=VSS}
 T {hysteresis switch} 210 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 5250 0 0 {name=MP40 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 5250 0 0 {name=MP40 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 5280 0 0 {name=l260 lab=DD}
 C {devices/lab_pin.sym} -620 5250 0 0 {name=l261 lab=DD}
 C {devices/lab_pin.sym} -580 5220 0 0 {name=l262 lab=VDD}
 C {devices/lab_pin.sym} -580 5250 0 0 {name=l263 lab=VDD}
-T {4/0.5 um diode: low VSG keeps MN41 saturated at ss with the boosted tail} -570 5290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 5250 0 0 {name=MP41 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 5280 0 0 {name=l264 lab=OV}
-C {devices/lab_pin.sym} -360 5250 0 0 {name=l265 lab=OV}
+T {load} -570 5290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 5250 0 0 {name=MP41 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -320 5280 0 0 {name=l264 lab=OD}
+C {devices/lab_pin.sym} -360 5250 0 0 {name=l265 lab=DD}
 C {devices/lab_pin.sym} -320 5220 0 0 {name=l266 lab=VDD}
 C {devices/lab_pin.sym} -320 5250 0 0 {name=l267 lab=VDD}
-T {diode, VBG side} -310 5290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 5250 0 0 {name=MN42 l=1u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load} -310 5290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 5250 0 0 {name=MN42 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 5220 0 0 {name=l268 lab=TD}
-C {devices/lab_pin.sym} -100 5250 0 0 {name=l269 lab=VBNC}
+C {devices/lab_pin.sym} -100 5250 0 0 {name=l269 lab=VBN}
 C {devices/lab_pin.sym} -60 5280 0 0 {name=l270 lab=ED}
 C {devices/lab_pin.sym} -60 5250 0 0 {name=l271 lab=VSS}
-T {2.7/1 um on VBNC: 1 uA idle tail, live as soon as the core runs} -50 5290 0 0 0.2 0.2 {}
+T {4/1 um: 1.5 uA tail} -50 5290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 5250 0 0 {name=MN43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 5220 0 0 {name=l272 lab=ED}
 C {devices/lab_pin.sym} 160 5250 0 0 {name=l273 lab=CLOSE}
@@ -448,17 +448,29 @@ C {devices/lab_pin.sym} 200 5280 0 0 {name=l274 lab=VSS}
 C {devices/lab_pin.sym} 200 5250 0 0 {name=l275 lab=VSS}
 T {runs only with CLOSE, never at a wake} 210 5290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 5450 0 0 {name=MP42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 5480 0 0 {name=l276 lab=OV}
+C {devices/lab_pin.sym} -580 5480 0 0 {name=l276 lab=OD}
 C {devices/lab_pin.sym} -620 5450 0 0 {name=l277 lab=CLOSE}
 C {devices/lab_pin.sym} -580 5420 0 0 {name=l278 lab=VDD}
 C {devices/lab_pin.sym} -580 5450 0 0 {name=l279 lab=VDD}
 T {keeps the charger off unless the core drives the hold node} -570 5490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 5450 0 0 {name=MP43 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 5480 0 0 {name=l284 lab=CX}
-C {devices/lab_pin.sym} -100 5450 0 0 {name=l285 lab=OV}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 5450 0 0 {name=MP33 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -320 5480 0 0 {name=l280 lab=VREFC}
+C {devices/lab_pin.sym} -360 5450 0 0 {name=l281 lab=CHGB}
+C {devices/lab_pin.sym} -320 5420 0 0 {name=l282 lab=VDD}
+C {devices/lab_pin.sym} -320 5450 0 0 {name=l283 lab=VDD}
+T {8/0.3 um: about 1 mA, 0.9 V in 200 ns} -310 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 5450 0 0 {name=MP43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 5480 0 0 {name=l284 lab=CHG}
+C {devices/lab_pin.sym} -100 5450 0 0 {name=l285 lab=OD}
 C {devices/lab_pin.sym} -60 5420 0 0 {name=l286 lab=VDD}
 C {devices/lab_pin.sym} -60 5450 0 0 {name=l287 lab=VDD}
-T {8/0.5 um: twice the VBG-side current into CX} -50 5490 0 0 0.2 0.2 {}
+T {charge flag} -50 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 5450 0 0 {name=MN44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 5420 0 0 {name=l288 lab=CHG}
+C {devices/lab_pin.sym} 160 5450 0 0 {name=l289 lab=OD}
+C {devices/lab_pin.sym} 200 5480 0 0 {name=l290 lab=VSS}
+C {devices/lab_pin.sym} 200 5450 0 0 {name=l291 lab=VSS}
+T {charge flag} 210 5490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 5650 0 0 {name=MP51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 5680 0 0 {name=l292 lab=CHGB}
 C {devices/lab_pin.sym} -620 5650 0 0 {name=l293 lab=CHG}
@@ -696,14 +708,14 @@ C {sg13g2_pr/rppd.sym} -80 7860 0 0 {name=RFL w=0.5u l=9u model=rppd body=VSS sp
 C {devices/lab_pin.sym} -80 7830 0 0 {name=l446 lab=VREFL}
 C {devices/lab_pin.sym} -80 7890 0 0 {name=l447 lab=FBL}
 T {5 kohm: loop-break point for the loop bench, no DC current} -50 7900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 180 7860 0 0 {name=RZL w=0.5u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 180 7860 0 0 {name=RZL w=0.5u l=38.462u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 180 7830 0 0 {name=l448 lab=GL}
 C {devices/lab_pin.sym} 180 7890 0 0 {name=l449 lab=ZL}
-T {40 kohm: keeps the zero of the 2 pF design with half the cap} 210 7900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 8060 0 0 {name=CCL model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+T {20 kohm: zero for the ladder load} 210 7900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 8060 0 0 {name=CCL model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 8030 0 0 {name=l450 lab=ZL}
 C {devices/lab_pin.sym} -600 8090 0 0 {name=l451 lab=VREFL}
-T {0.96 pF: Miller, twice the slew of 2 pF, PM above 50 deg with the ladder open} -570 8100 0 0 0.2 0.2 {}
+T {2 pF: Miller, PM above 60 deg with the ladder open or closed} -570 8100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 8060 0 0 {name=MN27L l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -320 8030 0 0 {name=l452 lab=VREFL}
 C {devices/lab_pin.sym} -360 8060 0 0 {name=l453 lab=EN}
@@ -732,144 +744,3 @@ C {sg13g2_pr/cap_cmim.sym} -340 8260 0 0 {name=CDL model=cap_cmim w=58u l=58u m=
 C {devices/lab_pin.sym} -340 8230 0 0 {name=l468 lab=VREFL}
 C {devices/lab_pin.sym} -340 8290 0 0 {name=l469 lab=VSS}
 T {5 pF: local decoupling, holds VREFL in sleep} -310 8300 0 0 0.2 0.2 {}
-T {Hold node rides VREFC while charging} -700 8600 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 8660 0 0 {name=MP68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 8690 0 0 {name=l470 lab=LINKB}
-C {devices/lab_pin.sym} -620 8660 0 0 {name=l471 lab=CLOSE}
-C {devices/lab_pin.sym} -580 8630 0 0 {name=l472 lab=VDD}
-C {devices/lab_pin.sym} -580 8660 0 0 {name=l473 lab=VDD}
-T {NAND of CLOSE and CHGB} -570 8700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 8660 0 0 {name=MP69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 8690 0 0 {name=l474 lab=LINKB}
-C {devices/lab_pin.sym} -360 8660 0 0 {name=l475 lab=CHGB}
-C {devices/lab_pin.sym} -320 8630 0 0 {name=l476 lab=VDD}
-C {devices/lab_pin.sym} -320 8660 0 0 {name=l477 lab=VDD}
-T {NAND of CLOSE and CHGB} -310 8700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 8660 0 0 {name=MN69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 8630 0 0 {name=l478 lab=LINKB}
-C {devices/lab_pin.sym} -100 8660 0 0 {name=l479 lab=CLOSE}
-C {devices/lab_pin.sym} -60 8690 0 0 {name=l480 lab=LN}
-C {devices/lab_pin.sym} -60 8660 0 0 {name=l481 lab=VSS}
-T {NAND pull-down} -50 8700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 8660 0 0 {name=MN70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 8630 0 0 {name=l482 lab=LN}
-C {devices/lab_pin.sym} 160 8660 0 0 {name=l483 lab=CHGB}
-C {devices/lab_pin.sym} 200 8690 0 0 {name=l484 lab=VSS}
-C {devices/lab_pin.sym} 200 8660 0 0 {name=l485 lab=VSS}
-T {NAND pull-down} 210 8700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 8860 0 0 {name=MP62 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 8890 0 0 {name=l486 lab=HN}
-C {devices/lab_pin.sym} -620 8860 0 0 {name=l487 lab=CHGB}
-C {devices/lab_pin.sym} -580 8830 0 0 {name=l488 lab=VREFC}
-C {devices/lab_pin.sym} -580 8860 0 0 {name=l489 lab=VDD}
-T {40/0.45 um thick oxide: HN follows the charge from 0.75 V up, so VBG stays unloaded} -570 8900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 8860 0 0 {name=MN62 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 8830 0 0 {name=l490 lab=HN}
-C {devices/lab_pin.sym} -360 8860 0 0 {name=l491 lab=CHG}
-C {devices/lab_pin.sym} -320 8890 0 0 {name=l492 lab=VREFC}
-C {devices/lab_pin.sym} -320 8860 0 0 {name=l493 lab=VSS}
-T {thick oxide: lifts HN below 0.5 V, where the PMOS is off} -310 8900 0 0 0.2 0.2 {}
-T {Comparator output} -700 9170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 9230 0 0 {name=MP44 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 9260 0 0 {name=l494 lab=DN}
-C {devices/lab_pin.sym} -620 9230 0 0 {name=l495 lab=DD}
-C {devices/lab_pin.sym} -580 9200 0 0 {name=l496 lab=VDD}
-C {devices/lab_pin.sym} -580 9230 0 0 {name=l497 lab=VDD}
-T {matched to MP43, FBC side} -570 9270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 9230 0 0 {name=MN71 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 9200 0 0 {name=l498 lab=DN}
-C {devices/lab_pin.sym} -360 9230 0 0 {name=l499 lab=DN}
-C {devices/lab_pin.sym} -320 9260 0 0 {name=l500 lab=VSS}
-C {devices/lab_pin.sym} -320 9230 0 0 {name=l501 lab=VSS}
-T {mirror diode} -310 9270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 9230 0 0 {name=MN72 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 9200 0 0 {name=l502 lab=CX}
-C {devices/lab_pin.sym} -100 9230 0 0 {name=l503 lab=DN}
-C {devices/lab_pin.sym} -60 9260 0 0 {name=l504 lab=VSS}
-C {devices/lab_pin.sym} -60 9230 0 0 {name=l505 lab=VSS}
-T {sinks the FBC-side current from CX} -50 9270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 9230 0 0 {name=MN68 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 9200 0 0 {name=l506 lab=CX}
-C {devices/lab_pin.sym} 160 9230 0 0 {name=l507 lab=OPEN}
-C {devices/lab_pin.sym} 200 9260 0 0 {name=l508 lab=VSS}
-C {devices/lab_pin.sym} 200 9230 0 0 {name=l509 lab=VSS}
-T {clears the charge flag while CLOSE is low} 210 9270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 9430 0 0 {name=MP66 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 9460 0 0 {name=l510 lab=OD}
-C {devices/lab_pin.sym} -620 9430 0 0 {name=l511 lab=CX}
-C {devices/lab_pin.sym} -580 9400 0 0 {name=l512 lab=VDD}
-C {devices/lab_pin.sym} -580 9430 0 0 {name=l513 lab=VDD}
-T {inverter, OD high once charged} -570 9470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 9430 0 0 {name=MN66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 9400 0 0 {name=l514 lab=OD}
-C {devices/lab_pin.sym} -360 9430 0 0 {name=l515 lab=CX}
-C {devices/lab_pin.sym} -320 9460 0 0 {name=l516 lab=VSS}
-C {devices/lab_pin.sym} -320 9430 0 0 {name=l517 lab=VSS}
-T {inverter} -310 9470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 9430 0 0 {name=MP67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 9460 0 0 {name=l518 lab=CHG}
-C {devices/lab_pin.sym} -100 9430 0 0 {name=l519 lab=OD}
-C {devices/lab_pin.sym} -60 9400 0 0 {name=l520 lab=VDD}
-C {devices/lab_pin.sym} -60 9430 0 0 {name=l521 lab=VDD}
-T {drives the charge flag} -50 9470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 9430 0 0 {name=MN67 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 9400 0 0 {name=l522 lab=CHG}
-C {devices/lab_pin.sym} 160 9430 0 0 {name=l523 lab=OD}
-C {devices/lab_pin.sym} 200 9460 0 0 {name=l524 lab=VSS}
-C {devices/lab_pin.sym} 200 9430 0 0 {name=l525 lab=VSS}
-T {drives the charge flag} 210 9470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 9630 0 0 {name=MN63 l=1u w=27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 9600 0 0 {name=l526 lab=EB}
-C {devices/lab_pin.sym} -620 9630 0 0 {name=l527 lab=VBNC}
-C {devices/lab_pin.sym} -580 9660 0 0 {name=l528 lab=VSS}
-C {devices/lab_pin.sym} -580 9630 0 0 {name=l529 lab=VSS}
-T {27/1 um: 10 uA more tail while charging, for speed} -570 9670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 9630 0 0 {name=MN64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 9600 0 0 {name=l530 lab=TD}
-C {devices/lab_pin.sym} -360 9630 0 0 {name=l531 lab=CHG}
-C {devices/lab_pin.sym} -320 9660 0 0 {name=l532 lab=EB}
-C {devices/lab_pin.sym} -320 9630 0 0 {name=l533 lab=VSS}
-T {boost enable, above the tail so that EB never floats} -310 9670 0 0 0.2 0.2 {}
-T {Taper charger} -700 9940 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 10000 0 0 {name=MN101 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 9970 0 0 {name=l534 lab=SRCC}
-C {devices/lab_pin.sym} -620 10000 0 0 {name=l535 lab=FBC}
-C {devices/lab_pin.sym} -580 10030 0 0 {name=l536 lab=TR}
-C {devices/lab_pin.sym} -580 10000 0 0 {name=l537 lab=VSS}
-T {8/1 um against 1/1 um: takes the tail as FBC nears VBG, so the charge slows} -570 10040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 10000 0 0 {name=MN102 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 9970 0 0 {name=l538 lab=CP}
-C {devices/lab_pin.sym} -360 10000 0 0 {name=l539 lab=VBG}
-C {devices/lab_pin.sym} -320 10030 0 0 {name=l540 lab=TR}
-C {devices/lab_pin.sym} -320 10000 0 0 {name=l541 lab=VSS}
-T {VBG side, its current is mirrored into VREFC} -310 10040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 10000 0 0 {name=MN103 l=1u w=27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 9970 0 0 {name=l542 lab=ER}
-C {devices/lab_pin.sym} -100 10000 0 0 {name=l543 lab=VBNC}
-C {devices/lab_pin.sym} -60 10030 0 0 {name=l544 lab=VSS}
-C {devices/lab_pin.sym} -60 10000 0 0 {name=l545 lab=VSS}
-T {27/1 um: 10 uA tail} -50 10040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 10000 0 0 {name=MN104 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 9970 0 0 {name=l546 lab=TR}
-C {devices/lab_pin.sym} 160 10000 0 0 {name=l547 lab=CHG}
-C {devices/lab_pin.sym} 200 10030 0 0 {name=l548 lab=ER}
-C {devices/lab_pin.sym} 200 10000 0 0 {name=l549 lab=VSS}
-T {runs only while charging, above the tail so that no node floats when off} 210 10040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 10200 0 0 {name=MP105 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 10230 0 0 {name=l550 lab=CP}
-C {devices/lab_pin.sym} -620 10200 0 0 {name=l551 lab=CP}
-C {devices/lab_pin.sym} -580 10170 0 0 {name=l552 lab=SRCC}
-C {devices/lab_pin.sym} -580 10200 0 0 {name=l553 lab=VDD}
-T {mirror diode} -570 10240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 10200 0 0 {name=MP106 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 10230 0 0 {name=l554 lab=VREFC}
-C {devices/lab_pin.sym} -360 10200 0 0 {name=l555 lab=CP}
-C {devices/lab_pin.sym} -320 10170 0 0 {name=l556 lab=SRCC}
-C {devices/lab_pin.sym} -320 10200 0 0 {name=l557 lab=VDD}
-T {100/0.5 um, x100: 1 mA at most, stacked on the header so sleep leakage stays low} -310 10240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 10200 0 0 {name=MP107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 10230 0 0 {name=l558 lab=CP}
-C {devices/lab_pin.sym} -100 10200 0 0 {name=l559 lab=CHG}
-C {devices/lab_pin.sym} -60 10170 0 0 {name=l560 lab=SRCC}
-C {devices/lab_pin.sym} -60 10200 0 0 {name=l561 lab=VDD}
-T {holds the charger off} -50 10240 0 0 0.2 0.2 {}

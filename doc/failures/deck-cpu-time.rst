@@ -28,15 +28,17 @@ Attempts
                                             ramp it runs, 7 % fewer iterations; not
                                             adopted for so small a gain
   chgtol 1e-13 (92 clocks)                  stops at 2.0 ns with 'Timestep too small'
-  start count 84 to 52 clocks               32 fewer idle clocks in every deck, once
-                                            the reference settles in time
+  start count 84 to 52 clocks               32 fewer idle clocks in every deck, but
+                                            the reworked reference did not settle
+                                            under refload in the converter; not
+                                            adopted (note on the reference start-up)
   ========================================  =======================================
 
 Fix
-  The decks now run trap with KLU at reltol 1e-3, raise their supplies in 15 ns instead of 5,
-  and start their inputs 60 clocks after the reset release. The full sine deck with trap and
+  The decks now run trap with KLU at reltol 1e-3 and raise their supplies in 15 ns instead
+  of 5. The full sine deck with trap and
   KLU took 2,039, 1,994 and 2,163 CPU seconds at tt, ss and ff with 8 to 10 runs sharing the
   8 cores, against 3,600 before (``signoff sim signoff/estero.toml sine`` at the commit that
-  made the change, before the start count was shortened). A converting clock still costs
+  made the change). A converting clock still costs
   about 800 iterations, so the ramp deck with its 64 codes stays over 20 CPU minutes; the
   pending row deck_cpu_time carries the figures of the last full run.

@@ -21,8 +21,7 @@ Each was met while refgen was built and its loop and start-up benches were run a
 - Cascodes with their gates on the feedback node stayed off while the output was low, so VREFL
   never started. They were removed.
 
-The start-up then ended 10 to 65 mV short after the fast charge and overshot 6 to 12 mV, which
-only the 9 uA bleed pulled back, so settle_ns was 1027 ns at ff. The note on the late reference
-start-up gives its cause and fix. Still open: the thick-oxide input
+Still open: the start-up ends 10 to 65 mV short after the fast charge and then overshoots 6 to
+12 mV, which only the 9 uA bleed pulls back, so settle_ns is 1027 ns at ff. The thick-oxide input
 gates trade channel charge with the hold node at sleep entry (20 mV step, up to 12 mV drift at
 ff), and leakage lifts VREFC by 10 mV over a 100 us sleep at ff.

@@ -1,6 +1,8 @@
 Reference start-up settled late
 ===============================
 
+This repair was tried and is not in the design: see the last section.
+
 Seen in the startup row: settle_ns was 958.1, 878.9 and 1026.6 at tt, ss and ff with an ideal
 200 pF on VREFC, so ff missed the 1000 ns limit. With the four refcap parts on VREFC the same cell
 gave 1048.2, 870.2 and 967.9 ns.
@@ -69,3 +71,14 @@ Still open
   charge. The loop bench converged for the cell as drawn, but for one of three shuffled device
   orders at tt it found no operating point, while the previous cell converged for all four orders
   tried.
+
+Not adopted
+  In the whole converter the reworked cell left VREFC at 0.80 V for most of the cold start: the
+  wake deck at tt with a 52-clock start count read 0.775, 0.801 and 0.811 V at 0.3, 0.5 and
+  0.7 us, so the first codes came with VREFC 10 % low (``signoff sim signoff/estero.toml wake
+  --corner tt``, post script refused with vrefc_wake_v 0.749). The startup bench has no refload
+  on VREFC, while in the converter refload draws 290 uA through the whole cold start, and the
+  charger's taper and the buffer's small excess current leave VREFC short under that load. The
+  previous cell reached 0.89 V at 1.1 us in the same fixture. refgen.sch is back to the previous
+  cell and the start count back to 84 clocks; the startup and loop benches keep the refcap load.
+  The next attempt must run the startup bench with refload on, as in the converter.

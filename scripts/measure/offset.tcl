@@ -136,3 +136,24 @@ proc offset::majority {decisions} {
     }
     return [expr {2 * $ones > [llength $decisions] ? 1 : 0}]
 }
+
+# Value of a two-point ramp at a time: low until first, high after last.
+# The trim bench reads its inputs here at each strobe, because its table
+# samples the input several nanoseconds after the decision.
+proc offset::ramp_value {time first last low high} {
+    foreach value [list $time $first $last $low $high] {
+        if {![string is double -strict $value]} {
+            error "ramp value needs numbers, got $value"
+        }
+    }
+    if {$last <= $first} {
+        error "ramp ends at $last, not after its start at $first"
+    }
+    if {$time <= $first} {
+        return [expr {double($low)}]
+    }
+    if {$time >= $last} {
+        return [expr {double($high)}]
+    }
+    return [expr {$low + ($high - $low) * ($time - $first) / ($last - $first)}]
+}
