@@ -220,7 +220,10 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        through d_cosim.
      - serious
      - The controller runs as XSPICE gates made by Yosys from the RTL, which roll back with
-       a rejected timepoint; the wake input stays still through the sleep.
+       a rejected timepoint; the wake input stays still through the sleep. The decks
+       integrate with trap and KLU at reltol 1e-3 (about 35 % less CPU time than gear with
+       Sparse) and raise their supplies in 15 ns. The profile and the attempts are in the
+       note on the decks' CPU budget.
      - CPU time of every deck in ``doc/runs.rst``; ``signoff/pending`` row deck_cpu_time.
    * - B1
      - The end-code budget needs a top-plate MOS share under 3 %.
