@@ -26,8 +26,10 @@ vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {
 vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
 vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
 
+* Start with 10 ps steps. With the 50 ns ceiling that the sleep needs, a 100 ps start stalled
+* the ff run at 4 ns of the supply ramp with 'Timestep too small'.
 .control
-tran 100p $&tstop 0 50n uic
+tran 10p $&tstop 0 50n uic
 rusage time
 wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
 .endc
