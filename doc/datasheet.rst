@@ -85,9 +85,10 @@ node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the w
 Specifications
 --------------
 
-The figures are from the schematic, in the full run after the repairs listed in
-``doc/runs.rst``. The converter meets its code rows at tt and ff but not at ss, where the coarse
-front end is too slow; ``signoff/pending`` gives each open row with its figure.
+The figures are from the schematic, in the runs that ``doc/runs.rst`` records (the full run with
+trap integration for the whole converter, the earlier full run for unchanged block benches). The
+converter meets its code rows at tt and ff but not at ss, where the coarse front end is too slow;
+``signoff/pending`` gives each open row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -103,28 +104,28 @@ front end is too slow; ``signoff/pending`` gives each open row with its figure.
      - 80 MS/s
    * - Analog supply power
      - tt, 1.2 V, 27 C, full-scale sine
-     - 1.157 mW (limit 1.2 mW)
+     - 1.167 mW (limit 1.2 mW)
    * - Analog sleep current
      - ff, 1.32 V, 85 C, 100 us sleep
      - 1.77 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
-     - tt / ff
-     - 1 / 1 LSB (limit 1 LSB); no figure at ss
+     - tt / ss / ff
+     - 1 / 10 / 1 LSB (limit 1 LSB)
    * - Largest code error, slow ramp
      - tt / ss / ff
      - 1 / 10 / 1 LSB (limit 1 LSB)
    * - First valid code after reset release
      - tt / ss / ff
-     - 86 / 159 / 86 clocks (limit 96)
+     - 86 / no figure / 86 clocks (limit 96)
    * - First valid code after a 100 us sleep
      - tt / ss / ff
      - 6 / 15 / 6 clocks (limit 8)
    * - Fine offset after trim, 16 samples
      - tt
-     - 2.94 mV worst (limit 4 mV)
+     - 2.5 mV worst (limit 4 mV)
    * - Reference settling after EN or a slow supply ramp
      - tt / ss / ff
-     - 958 / 879 / 1027 ns (limit 1000 ns)
+     - 1048 / 870 / 968 ns (limit 1000 ns), with the refcap parts on VREFC
    * - Least phase margin of the reference loops
      - tt / ss / ff
-     - 54.9 / 57.1 / 54.8 deg (limit 45 deg)
+     - 53.7 / 56.4 / 53.3 deg (limit 45 deg)

@@ -5,6 +5,61 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Full run with trap integration, 2026-12-20
+------------------------------------------
+
+``.ci/run`` in a fresh clone of commit 1cb07e7 with an empty HOME, on 8 cores that also ran
+the wake rerun below and a helper's block runs, so every deck shared its core and its analysis
+time reads high. The run was stopped at the end of the session, after the sine, ramp, trim,
+loop and startup benches had finished and before the cdac, coarse, skew, timing, calib, hold,
+vrefc_load and ctrl_smoke benches and the 100 MS/s ramp had. Those benches and their cells are
+unchanged since the full run after the repairs below (the cdac bench's shorter run gave the
+same figures in a helper's runs at every corner), so their figures are those of that run. The
+wake deck of that commit stopped at ff at 4 ns of the supply ramp and at ss at 1.19 us with
+'Timestep too small', so the wake figures come from ``signoff sim signoff/estero.toml wake`` on
+commit 0687813, which starts that deck with 10 ps steps and changes nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Analysis time
+   * - sine
+     - tt, ss, ff
+     - code_error_max 1, 10, 1; analog_mw 1.1668, 0.9775, 1.4283; track_gain 0.9943, 0.9740,
+       0.9965
+     - 3,067 s, 2,911 s, 3,318 s
+   * - ramp
+     - tt, ss, ff
+     - code_error_max 1, 10, 1; cold_clocks 86, no figure (no first good code at ss), 86;
+       cold_wrong_valid 0, no figure, 0
+     - 4,555 s, 4,399 s, 4,672 s
+WAKEROW
+   * - trim
+     - tt, 16 samples
+     - offset_before_mv 2.0 to 10.0, offset_after_mv 0.5 to 2.5 (inputs now read at each
+       strobe, ramps before trim over +/-24 mV in 2 mV steps)
+     - about 350 s a sample
+   * - startup
+     - tt, ss, ff
+     - settle_ns 1048.2, 870.1, 967.9 with the refcap load
+     - about 2 min
+   * - loop
+     - tt, ss, ff
+     - phase_margin_deg 53.69, 56.37, 53.34 with the refcap load
+     - under 30 s
+   * - ctrl_smoke
+     - tt
+     - code_misses 0, VALID on edge 86 (``signoff sim`` at tt, on the commit before the run)
+     - seconds
+
+The sine deck's CPU time with trap and KLU was 2,039, 1,994 and 2,163 s at tt, ss and ff
+when it ran with the block runs of three helpers beside it (``signoff sim`` on commit 248b715),
+against 3,584 and 3,629 s at tt and ff with gear in the full run after the repairs. The
+profile behind the change is in the note on the decks' CPU budget.
+
 Full run after the repairs, 2026-12-20
 --------------------------------------
 

@@ -10,9 +10,10 @@ Cause
   input is still during the ramp, passes that point at ss, and so did the sine deck with the
   first-cut front end.
 
-Fix (not applied yet)
+Fix
   Copies of the ss deck run by hand to 30 or 40 ns passed in three variants: with the sine held
   until 20 ns, with a 20 ns supply ramp, and with the sine delayed by exactly one of its
-  periods, which leaves every later sample as it is. The last one is the change to make; it
-  was not made in the commit whose full run is recorded, so that run's figures stay those of
-  the files as committed.
+  periods, which leaves every later sample as it is. The deck now delays the sine by one period
+  and, with the other decks, raises its supplies in 15 ns. In the full run with trap
+  integration the ss sine deck ran to its end (code_error_max 10, from the coarse front end's
+  fault at ss).

@@ -27,29 +27,28 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
-names the bench of `signoff/estero.toml` that made it, and all come from the full run of
-commit 68fb4b2 that `doc/runs.rst` records (the wake rows from a rerun of the wake deck
-after its clock was mended), with the CPU time of each deck. The corners are tt
-(1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C).
+names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the
+full run with trap integration for the whole-converter decks (the wake rows from a rerun of
+the wake deck with shorter first steps), and the earlier full run for the block benches whose
+cells and decks have not changed since. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C)
+and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Sine near Nyquist, code error (sine) | 1 LSB | 1 | no figure (deck stops at power-up) | 1 | met at tt and ff |
+| Sine near Nyquist, code error (sine) | 1 LSB | 1 | 10 | 1 | missed at ss |
 | Slow ramp, code error (ramp) | 1 LSB | 1 | 10 | 1 | missed at ss |
-| Cold start to first valid code (ramp) | 96 clocks | 86 | 159 | 86 | missed at ss |
-| Wake to first valid code (wake) | 8 clocks | 6 | 15 | 6 | missed at ss |
-| Analog power, 80 MS/s (sine) | 1.2 mW | 1.157 | | | met |
-| Analog sleep current (wake) | 10 uA | 0.062 | 0.005 | 1.77 | met at ff |
-| Trim residual, 16 samples (trim) | 4 mV | 2.94 worst | | | met on the schematic |
-| Offset before trim, 16 samples (trim) | printed | 9.12 worst | | | |
-| Least phase margin (loop) | 45 deg | 54.85 | 57.05 | 54.80 | met |
-| Reference settling (startup) | 1000 ns | 958 | 879 | 1027 | missed at ff |
-| Track gain of the plates against the source (sine) | printed | 0.9943 | | 0.9965 | |
+| Cold start to first valid code (ramp) | 96 clocks | 86 | no figure | 86 | missed at ss |
+| Analog power, 80 MS/s (sine) | 1.2 mW | 1.167 | | | met |
+SLEEPROW| Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
+| Offset before trim, 16 samples (trim) | printed | 10.0 worst | | | |
+| Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 | met |
+| Reference settling (startup) | 1000 ns | 1048 | 870 | 968 | missed at tt |
+| Track gain of the plates against the source (sine) | printed | 0.9943 | 0.9740 | 0.9965 | |
 | Coarse sampling skew (skew) | 30 ps (project bound) | 8.6 | 160.1 | 7.4 | missed at ss |
 | VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.33 / 1.35 | 1.46 / 0.33 | 2.86 / 2.09 | missed at code 0, ff |
 | SNDR from the model, model agreement, logic, flow | | not built | | | open |
 
-The whole converter now meets its code rows at tt and ff. At ss the coarse path fails:
+The whole converter meets its code rows at tt and ff. At ss the coarse path fails:
 coarse_front's tie of its input sides to T2 has too little gate drive at 1.08 V and -40 C, so
 the coarse sample has settled only about 60 % when the coarse comparators strobe. That one
 fault accounts for the ss misses of the ramp, cold-start, wake and skew rows.
@@ -67,9 +66,9 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 
     make test
 
-The sign-off run takes about 100 minutes on 8 cores, because each whole-converter deck
-simulates about 2,700 transistors for over a hundred clock periods (about an hour of CPU time
-for the sine and ramp decks).
+The sign-off run takes well over an hour on 8 cores, because each whole-converter deck
+simulates about 3,300 transistors for over a hundred clock periods (half an hour to an hour of
+CPU time for the sine, ramp and wake decks).
 
 The project needs these tools on the path: ngspice 45 with XSPICE, xschem, Yosys (which
 turns the controller RTL into the XSPICE gates that the decks simulate), Icarus Verilog (the
