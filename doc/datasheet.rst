@@ -107,7 +107,7 @@ converter meets its code rows at tt and ff but not at ss, where the coarse front
      - 1.167 mW (limit 1.2 mW)
    * - Analog sleep current
      - ff, 1.32 V, 85 C, 100 us sleep
-     - 1.77 uA (limit 10 uA)
+     - 1.745 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
      - tt / ss / ff
      - 1 / 10 / 1 LSB (limit 1 LSB)
@@ -119,7 +119,7 @@ converter meets its code rows at tt and ff but not at ss, where the coarse front
      - 86 / no figure / 86 clocks (limit 96)
    * - First valid code after a 100 us sleep
      - tt / ss / ff
-     - 6 / 15 / 6 clocks (limit 8)
+     - 6 / no figure / 10 clocks (limit 8)
    * - Fine offset after trim, 16 samples
      - tt
      - 2.5 mV worst (limit 4 mV)

@@ -36,7 +36,12 @@ commit 0687813, which starts that deck with 10 ps steps and changes nothing else
      - code_error_max 1, 10, 1; cold_clocks 86, no figure (no first good code at ss), 86;
        cold_wrong_valid 0, no figure, 0
      - 4,555 s, 4,399 s, 4,672 s
-WAKEROW
+   * - wake (rerun)
+     - tt, ss, ff
+     - wake_clocks 6, no figure ('Timestep too small' at 101.36 us, just after the wake), 10;
+       wake_wrong_valid 0, none, 2; sleep_ua 0.062, none, 1.745; vrefc_drop_mv -37.1, none,
+       -13.8 (VREFC rises in sleep)
+     - 3,006 s, 2,637 s to the stop, 3,062 s
    * - trim
      - tt, 16 samples
      - offset_before_mv 2.0 to 10.0, offset_after_mv 0.5 to 2.5 (inputs now read at each

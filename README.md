@@ -39,7 +39,9 @@ and ff (1.32 V, 85 C).
 | Slow ramp, code error (ramp) | 1 LSB | 1 | 10 | 1 | missed at ss |
 | Cold start to first valid code (ramp) | 96 clocks | 86 | no figure | 86 | missed at ss |
 | Analog power, 80 MS/s (sine) | 1.2 mW | 1.167 | | | met |
-SLEEPROW| Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
+| Wake to first valid code (wake) | 8 clocks | 6 | no figure (deck stops) | 10 | missed at ss and ff |
+| Analog sleep current (wake) | 10 uA | 0.062 | | 1.745 | met at ff |
+| Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
 | Offset before trim, 16 samples (trim) | printed | 10.0 worst | | | |
 | Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 | met |
 | Reference settling (startup) | 1000 ns | 1048 | 870 | 968 | missed at tt |
@@ -48,10 +50,12 @@ SLEEPROW| Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the s
 | VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.33 / 1.35 | 1.46 / 0.33 | 2.86 / 2.09 | missed at code 0, ff |
 | SNDR from the model, model agreement, logic, flow | | not built | | | open |
 
-The whole converter meets its code rows at tt and ff. At ss the coarse path fails:
-coarse_front's tie of its input sides to T2 has too little gate drive at 1.08 V and -40 C, so
-the coarse sample has settled only about 60 % when the coarse comparators strobe. That one
-fault accounts for the ss misses of the ramp, cold-start, wake and skew rows.
+The whole converter meets its code rows at tt, and at ff all but the wake row, where two codes
+after the wake are off by more than one code. At ss the coarse path fails: coarse_front's tie of
+its input sides to T2 has too little gate drive at 1.08 V and -40 C, so the coarse sample has
+settled only about 60 % when the coarse comparators strobe. That one fault accounts for the ss
+misses of the sine, ramp, cold-start and skew rows. The wake deck stops just after the wake at
+ss under trap integration, so it gives no figure there.
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
 
