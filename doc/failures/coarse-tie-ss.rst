@@ -1,0 +1,73 @@
+Coarse input tie too weak at ss
+===============================
+
+Seen in the full run at ss (1.08 V, -40 C): the skew bench gave coarse_skew_ps 160.08 and alpha
+0.4872 against 8.56 and 0.7838 at tt, and the coarse bench gave err_max_cm675_mv 140.12 and
+err_max_cm725_mv 160.12. A rerun of the skew bench at ss with the same cell gave the same
+figures (8 min 43 s of CPU).
+
+Cause
+  After the switches open, the input sides of CCP and CCN are tied to T2, and the comparator
+  side moves by alpha times the held input. The tie was a transmission gate with its NMOS gate
+  at VDD and its source at T2 (0.69 V), so at ss the NMOS had 0.39 V of gate drive, below its
+  threshold, and the PMOS half only 0.69 V. The input sides were about 60 % settled when PHC
+  rose, so the coarse sample was both short (alpha 0.49) and late.
+
+Fix
+  The tie is now two 8 um NMOS switches (MTP, MTN) on one bootstrapped gate TG referenced to
+  T2, and the PMOS halves are gone. CBT (0.5 pF) is charged to VDD during track. When SH rises,
+  MPK pulls the gate of MBS onto the bottom plate, MBS joins the top plate to TG, and MBB and
+  MBK lift the bottom plate onto T2, so TG sits at T2 plus 0.85 to 0.88 VDD at every corner.
+  MPD then holds the MBS gate at the bottom plate, so MBS sees VDD and no more. When tracking
+  starts, MPU lifts the MBS gate to VDD, MGC and MGD pull TG down, and MBC empties the bottom
+  plate once D2 has risen. One booster drives both switches, so their charge injection is
+  the same. The port list is unchanged.
+
+  In transients of the skew deck (five conversions, internal nodes saved) the input sides
+  settle to T2 about 0.8 ns after PHS falls at ss, 0.5 ns at tt and 0.4 ns at ff, with PHC at
+  1.15, 0.85 and 0.65 ns. The switches see at most 0.96, 1.05 and 1.13 V between gate and
+  either terminal. Booster devices exceed VDD by up to 0.07 V for a few tens of picoseconds
+  while the bottom plate moves.
+
+Hazards met on the way
+  - Without MPU the MBS gate followed the bottom plate below VSS at the start of track. MBS
+    stayed on, and the TG pull-down fought MBT through it for several nanoseconds. In the coarse
+    deck at ss that state ended in 'timestep too small' at 1.668 us.
+  - Without MBK the bottom plate followed the top plate down to -0.25 V while TG first charged,
+    and MPK and MPU saw 1.23 V at ss.
+  - With MBC on SHB instead of D2, the transient operating point of the timing deck failed at
+    ss. On D2 it passes at tt, ss and ff (the operating point alone, run by hand).
+
+Results
+  Skew and coarse benches with ``signoff sim``, before and after the change:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Before (tt, ss, ff)
+       - After (tt, ss, ff)
+     * - coarse_skew_ps
+       - 8.56, 160.08, 7.41
+       - SKEW_AFTER
+     * - alpha (skew bench)
+       - 0.7838, 0.4872, 0.7741
+       - ALPHA_AFTER
+     * - err_max_cm675_mv
+       - 20.13, 140.12, 10.07
+       - ERR675_AFTER
+     * - err_max_cm725_mv
+       - 10.13, 160.12, 10.07
+       - ERR725_AFTER
+
+  The held coarse sample now matches the plates at every corner. Alpha at tt rose 1.8 % with
+  the settled tie, so a ladder that follows alpha would take a step of 76.9 mV instead of
+  75.5 mV. The coarse bench at tt meets its goal without that change.
+
+Still open at ss
+  COMPARATOR_TEXT
+
+Cost
+  T2 now supplies the charge of the booster's bottom plate as well as the common-mode charge of
+  the input sides. At the start of hold the T2 tap dips by about 120 mV (48 mV before) and is
+  back within 30 mV of its settled value when PHC rises at ss.
