@@ -3,6 +3,7 @@
 .include ../build/netlist/refgen.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/refcap.spice
+.include ../build/netlist/refload.spice
 
 * enable case: supply up first, EN rises at 2 us
 vdda sa 0 pwl(0 0 100n {vdd})
@@ -19,6 +20,10 @@ xcapa2 vrefca 0 refcap
 xcapa3 vrefca 0 refcap
 xcapa4 vrefca 0 refcap
 
+* refload draws its 290 uA through the cold start, since RUN and CAL are low until the search
+vsenseload vrefca vloada 0
+xloada vloada ena 0 0 vdda 0 refload
+
 * ramp case: supply 0 to full over 10 us with EN tied high
 vddb sb 0 pwl(0 0 10u {vdd})
 rsb sb vddb 1
@@ -31,6 +36,7 @@ xcapb1 vrefcb 0 refcap
 xcapb2 vrefcb 0 refcap
 xcapb3 vrefcb 0 refcap
 xcapb4 vrefcb 0 refcap
+xloadb vrefcb enb 0 0 vddb 0 refload
 
 .control
 tran 1n 14u 0 1n
@@ -49,10 +55,11 @@ let settle_enable = (vecmax(bada) - 2u) * 1e9
 let settle_ramp = (vecmax(badb) - 10u) * 1e9
 let settle = max(settle_enable, settle_ramp)
 
-* average supply current after start, ladder apart
+* average supply current after start, ladder and refload apart
 meas tran idd_total avg i(vdda) from=12u to=14u
 meas tran iladder avg i(vsensea) from=12u to=14u
-let refgen_ua = (-idd_total - iladder) * 1e6
+meas tran iload avg i(vsenseload) from=12u to=14u
+let refgen_ua = (-idd_total - iladder - iload) * 1e6
 
 echo "settle_ns = $&settle"
 echo "settle_enable_ns = $&settle_enable"

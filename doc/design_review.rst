@@ -152,7 +152,9 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        coarse_front reached T2 through about 1 kohm on 1 pF.
      - serious
      - The T2 switches hang on the boosted gate of the bootswitch (new GATE port) and open
-       with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike.
+       with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike. The
+       input-side tie to T2 after sampling has its own bootstrapped gate, because a plain
+       transmission gate left the sample 60 % settled at ss.
      - ``skew`` bench prints ``coarse_skew_ps``, ``alpha`` and the plate delay at every
        corner, with a goal of 30 ps on the skew.
    * - W2
@@ -161,7 +163,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - serious
      - With W1 mended alpha is 0.78; the ladder step is 75.5 mV, set from the thresholds
        measured at tt with the full gate load. The thresholds still follow alpha's corner
-       shift.
+       shift. At ss the comparators' first stage runs out of input range for the outer
+       thresholds (note on the coarse tie at ss).
      - ``coarse`` bench (every threshold against 25 mV at two input common modes) and
        ``skew`` (alpha) at every corner; ``signoff/pending`` row coarse_alpha_corners.
    * - W3

@@ -65,7 +65,20 @@ Results
   75.5 mV. The coarse bench at tt meets its goal without that change.
 
 Still open at ss
-  COMPARATOR_TEXT
+  With the tie settled, alpha at ss is 0.82 in the coarse bench, and the comparator side swings
+  by up to 165 mV about T2 (0.70 V). The coarse bench at ss then runs to its end, but its post
+  script finds no threshold for ten comparators at 0.675 V and seven at 0.725 V common mode:
+  comparators 1 to 5 read 1 at the most negative inputs, and comparators 12 to 15 read 0 at the
+  most positive ones, so the count of ones is off by up to five steps. The first stage of
+  comp_coarse sums the drain currents of four signal units and four reference units on each
+  side. At -40 C and 1.08 V the units have only about 0.15 V of overdrive at 0.70 V, so a side
+  whose signal gate falls to 0.53 V is cut off while the reference taps (0.55 to 0.85 V) are
+  not, and the square-law sums cross over on the wrong side. The ladder cannot be lifted much,
+  because its top tap is already 50 mV under VREFL (0.9 V). The comparators need a first stage
+  whose input range covers the full swing at ss, or a front end that takes the reference away
+  in the charge domain, so that each comparator decides near a zero crossing. The ss rows of
+  the whole converter stay open for this reason (rows coarse_front_ss and coarse_alpha_corners
+  in signoff/pending).
 
 Cost
   T2 now supplies the charge of the booster's bottom plate as well as the common-mode charge of
