@@ -41,9 +41,57 @@ Attempts
   Every variant that settles in time does it with more small-signal gain, and the 290 uA loop
   then loses most of its phase margin. None was adopted.
 
+Repair
+  The park replica now holds the gate and ZC at their level under refload, so the buffer takes
+  over at the loaded gate voltage and CCC has almost no charge to move. MP48 shrank from
+  240/0.3 um to 12/0.3 um. MN48 sinks about 64 uA at tt (not the 24 uA that its old label gave).
+  The width was chosen in simulation: at the end of the charge RP sits within about 25 mV of the
+  loaded gate voltage at tt and ss. The replica runs at a higher current density than the pass
+  device to make up for the drop across the header stack and for VBN, which is still rising at
+  ss. During the charge the pass device then carries the load, and the charger fills the reserve
+  alone.
+
+  Two details of the park were needed as well. The ZC switch (MN52, MP52) is 8 um wide instead
+  of 2 um, because at ss the 2 um switch left ZC 60 mV above RP near the end of the charge.
+  MN58 is now driven by PARK instead of CHG. With CHG, the replica's sink turned off two gate
+  delays before the park switches opened, RP rose towards VDD, and ZC was lifted by 16 mV in one
+  ss run.
+
+  The park devices are off while the buffer runs, so the loop is unchanged. None of them sits on
+  VREFC, and in sleep their gates are at the rails as before. The vrefc_sleep bench was not run.
+
+  Results of the signoff benches (settle_ns from the startup bench, the least phase margin from
+  the loop bench). At ss the loop bench stops on a wrong operating point, before and after this
+  change, so the ss margins are from a copy of that deck that holds only the two VREFC loops
+  (idle and 290 uA).
+
+  ==========================  ===========================  ===========================
+  Figure                      before (tt, ss, ff)          after (tt, ss, ff)
+  ==========================  ===========================  ===========================
+  settle_ns                   1329, 1824, 1103             562, 878, 432
+  settle_ramp_ns              377, 1116, -568              -553, -29, -801
+  VREFC alone, settle         1329, 1822, not run          434, 571, 367
+  phase_margin_deg            53.70, none, 53.35           53.70, none, 53.35
+  VREFC loops at ss           56.37                        56.38
+  refgen_ua                   73.16, 62.39, 85.43          73.16, 62.39, 85.43
+  vrefc_load_mv               2.442, 2.457, 2.625          2.442, 2.457, 2.620
+  ==========================  ===========================  ===========================
+
+  The VREFC figures alone are from scratch copies of the enable case of the startup bench with
+  the same cell. The settle figure at tt and ss is now set by VREFL, whose buffer this repair did
+  not change. hold_droop_mv at tt is -1.760 before and after.
+
 Still open
-  The startup bench now carries refload, as the converter does, and the startup row stands in
-  signoff/pending with the figures of the cell as drawn. A repair must slew the buffer's gate
-  and its compensation node without raising the loop's small-signal gain, for example a slew
-  boost that acts only on a large error, or a charger that hands over to the buffer at the
-  loaded gate voltage.
+  VREFL at ss takes about 878 ns, so the 800 ns target is met by VREFC at every corner but not
+  by the startup figure at ss.
+
+  The park level is now fitted to refload. A start without refload parks the gate about 200 mV
+  below its no-load level, and VREFC overshoots to 0.95 V and settles with the old time constant
+  from above: 1963 ns at tt in a scratch copy of the enable case with refload removed (1059 ns
+  with the old park). In the hold bench, which has no refload, VREFC is still 0.9 mV above its
+  final value 3 us after EN (vrefc_wake_shift_mv went from -0.25 to -0.87 mV). The converter
+  always has refload on through the cold start. A charge that restarts in operation, after
+  60 mV of droop with only the CDAC load, would see the same overshoot. This was not run.
+
+  At tt the charge now ends while the band-gap is still on its plateau near 0.81 V. VREFC then
+  follows the hold node up with about 10 mV of overshoot.
