@@ -53,5 +53,17 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# Block benches at the crossed corners, outside CI
+CROSSED_BENCHES := ctrl_smoke loop vrefc_load startup hold timing trim skew calib coarse cdac
+
+.PHONY: crossed
+
+# Run every bench even after a failed one, then exit with the last failure's status
+crossed: all
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+	    echo "crossed: $$bench"; \
+	    signoff sim -j 3 signoff/crossed.toml $$bench || status=$$?; \
+	done; exit $$status
+
 clean:
 	rm -rf $(BUILD)
