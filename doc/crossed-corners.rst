@@ -1,0 +1,356 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with the low supply, the cold end and worst-case
+passives (ss), and fast transistors with the high supply, the hot end and best-case passives
+(ff). The specification allows any supply from 1.08 to 1.32 V at any temperature from -40 to
+85 C, and the kit's passives vary independently of the transistors, so the block benches are
+also run at crossings of those ranges. These runs are not part of CI and gate nothing. The
+locked corners and their limits stay as they are.
+
+Running the crossings
+---------------------
+
+The crossings have their own configuration, ``signoff/crossed.toml``, with the same cells,
+simulator settings and block benches as the sign-off configuration and no rows. You run every
+block bench at every crossing with::
+
+    make crossed
+
+or one bench at chosen crossings with::
+
+    signoff sim -j 3 signoff/crossed.toml timing --corner ss_hot,ff_hot_lowv
+
+The figures are printed as the runs finish and the run folders are left in
+``build/signoff/crossed.sim.BENCH/``. The whole-converter decks (sine, ramp, wake) are not in
+the configuration, because each takes about 50 CPU minutes a corner.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - ss_cold_highv
+     - ss
+     - 1.32
+     - -40
+     - wcs
+   * - ff_hot_lowv
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ff_cold_highv
+     - ff
+     - 1.32
+     - -40
+     - bcs
+
+Slow and cold at 1.08 V with worst-case passives is the locked ss corner itself, so the slow and
+cold crossing is taken at the high supply (ss_cold_highv). VDDD follows the supply at every
+corner.
+
+Results
+-------
+
+Every figure below is from a transistor-level schematic simulation (no layout is extracted).
+Each was made by ``signoff sim`` with ``signoff/crossed.toml`` on commit 8c32e7c, whose cells
+are those of commit 4693724. The locked column repeats the tt, ss and ff figures of the run
+records for comparison. The timing bench was also rerun at ss on the same commit with
+``signoff sim signoff/estero.toml timing --corner ss --at fs_mhz=80``, because coarse_front has
+changed since the recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 10 10 10 10 10 10
+
+   * - Bench
+     - Figure
+     - Locked tt, ss, ff
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ff_wcs
+     - ss_bcs
+     - ss_hot
+     - ff_cold_highv
+   * - ctrl_smoke
+     - code_misses
+     - 0, 0, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ctrl_smoke
+     - VALID clock
+     - 86, 86, 86
+     - 86
+     - 86
+     - 86
+     - 86
+     - 86
+     - 86
+   * - loop
+     - phase_margin_deg
+     - 53.69, 56.37, 53.34
+     - no figure (operating point)
+     - 55.77
+     - 52.69
+     - 57.33
+     - no figure (operating point)
+     - no figure (operating point)
+   * - vrefc_load
+     - vrefc_load_mv
+     - 2.43, 2.44, 2.61
+     - 1.91
+     - 3.19
+     - 2.62
+     - 2.48
+     - 3.23
+     - 1.96
+   * - vrefc_load
+     - VREFC (V)
+     - not recorded
+     - 0.908
+     - 0.874
+     - 0.905
+     - 0.894
+     - 0.869
+     - 0.914
+   * - startup
+     - settle_ns (limit 1000)
+     - 1048.2, 870.1, 967.9
+     - 607.6
+     - 1155.5
+     - 1120.7
+     - 819.5
+     - 1909.1
+     - 1334.3
+   * - hold
+     - hold_droop_mv
+     - -1.76, -1.44, 12.29
+     - -1.44
+     - 10.20
+     - 9.05
+     - -1.70
+     - -2.04
+     - -1.71
+   * - hold
+     - sleep_ua
+     - 0.0017, 0.0002, 0.103
+     - 0.0004
+     - 0.096
+     - 0.102
+     - 0.0002
+     - 0.0044
+     - 0.0013
+   * - timing
+     - PHC, PHD, PHF (ns)
+     - 1.046, 2.263, 4.328; 1.433, 2.839, 5.195 (rerun); 0.830, 1.943, 3.854
+     - 0.927, 1.926, 3.627
+     - 1.112, 2.519, 4.914
+     - 0.831, 1.944, 3.856
+     - 1.429, 2.834, 5.190
+     - about 1.6, 3.4, none
+     - 0.703, 1.533, 2.935
+   * - timing
+     - coarse_margin_ns
+     - 0.608, 0.232 (rerun), 0.613
+     - 0.467
+     - 0.709
+     - 0.611
+     - 0.206
+     - no figure
+     - 0.453
+   * - timing
+     - cdac_margin_ns
+     - 0.420, 0.131 (rerun), 0.630
+     - 0.038
+     - 0.963
+     - 0.501
+     - 0.125
+     - no figure
+     - 0.279
+   * - timing
+     - fine_margin_ns
+     - 1.209, -0.048 (rerun), 1.814
+     - 1.951
+     - 0.578
+     - 1.812
+     - -0.043
+     - no figure
+     - 2.826
+   * - timing
+     - code_error_max
+     - 18 at ss (rerun)
+     - 0
+     - 0
+     - 0
+     - 18
+     - no figure
+     - 0
+   * - trim
+     - offset_after_mv, codes A and B
+     - 0.5 to 2.5 over 16 samples at tt
+     - 0.50, 0111, 0111
+     - 0.50, 0111, 0111
+     - 0.50, 0111, 0111
+     - 0.50, 0111, 0111
+     - 0.50, 0111, 0111
+     - 0.50, 0111, 0111
+   * - skew
+     - coarse_skew_ps
+     - 4.0, 8.8, 4.5 (bootstrapped tie)
+     - 2.63
+     - 2.61
+     - 3.70
+     - 11.79
+     - -8.27
+     - 4.49
+   * - skew
+     - alpha
+     - 0.7838, 0.4872, 0.7741 (before the bootstrapped tie)
+     - 0.8154
+     - 0.7794
+     - 0.8030
+     - 0.7905
+     - 0.8179
+     - 0.7744
+   * - calib
+     - cal_diff_max_uv
+     - 7.75, 27.43, 4.13
+     - not run
+     - 4.86
+     - 5.34
+     - 2.52
+     - not run
+     - not run
+   * - calib
+     - first_code_error
+     - 0, 0, 0
+     - not run
+     - 0
+     - 0
+     - 18
+     - not run
+     - not run
+   * - calib
+     - cal_cm_error_mv
+     - 1.01, 6.77, 7.25
+     - not run
+     - 27.25
+     - 4.27
+     - 14.58
+     - not run
+     - not run
+   * - coarse
+     - err_max_cm675_mv, err_max_cm725_mv
+     - 20.13, 140.12, 10.07; 10.13, 160.12, 10.07 (before the bootstrapped tie)
+     - not run
+     - 30.07, 30.07
+     - 10.19, 10.19
+     - no figure (thresholds not found)
+     - not run
+     - not run
+   * - cdac
+     - vrefc_dip_k0_mv, vrefc_dip_k15_mv
+     - 2.33, 1.46, 2.86; 1.35, 0.33, 2.09
+     - not run
+     - 2.85, 1.64
+     - stopped
+     - not run
+     - not run
+     - not run
+
+The trim runs draw no mismatch, because the crossed configuration has no sampled rows, so they
+show only that the search converges at each crossing (offset before trim 0 mV). The cdac dips
+at ff_hot_lowv lie within the locked corners' spread, and the bench's code-8 dip and MOS share
+are left out here for the reason given in its open row. Runs marked "not run" did not fit in
+the time that was set for this pass, because the calib, coarse and cdac benches take 15 to 25
+CPU minutes a corner on a shared machine. The cdac run at ff_wcs was stopped at the end of that
+time, before it had printed a figure.
+
+What failed or looked wrong
+---------------------------
+
+The waveforms named below come from the benches' own records or from copies of their decks run
+by hand with more nodes saved, at the same corner and on the same commit.
+
+- **clkgen at ss_hot.** PHF never reaches half the supply before CLK rises: it peaks at
+  0.53 V just as the strobes are reset, so no fine comparator decides and the timing post
+  script stops. PHC and PHD come about 1.6 and 3.4 ns after the sampling edge, against 1.43
+  and 2.84 ns at ss. The long-L delay stages are slower at 85 C than at -40 C at 1.08 V, so the
+  locked ss corner is not the slowest corner for clkgen, and the converter will not convert at
+  ss, 1.08 V and 85 C.
+- **Coarse comparators at 1.08 V and -40 C.** The timing bench gives code 45 for a +0.44 V
+  input (code_error_max 18) at ss_bcs and, rerun on the same commit, at the locked ss corner
+  too, so this is no crossing effect. The saved waveforms at ss show a correct coarse sample
+  (SP - SN is +0.362 V when PHC rises, alpha 0.82) with SP at 0.817 V and SN at 0.454 V.
+  Comparator 8 decides high, and comparators 9 to 15 all decide low. T2 dips from 0.688 V at
+  the start of hold and is back to only 0.650 V at PHC, so the held common mode is 0.635 V.
+  The comparators' inner nodes were not saved. A likely cause is that the signal units on the
+  SN side, with their sources at VSS, are near threshold at 0.454 V at ss and -40 C, so the
+  square-law weighting that places the thresholds no longer holds for the upper comparators.
+  fine_margin_ns is -0.04 ns at both corners. The calib bench at ss_bcs shows the same fault:
+  its first conversion after CAL reads 45 where 63 is ideal (first_code_error 18). The coarse
+  bench at ss_bcs finds no single threshold for 11 comparators at 0.675 V common mode and for
+  6 at 0.725 V (comparators 2 to 6 and 10 to 15 give 3 to 9 decisions that disagree), so it
+  prints no err_max. The fault grows as the common mode falls, which fits the cause above.
+- **Reference start-up.** settle_ns is over the 1000 ns limit at ss_hot (1909), ff_cold_highv
+  (1334), ff_hot_lowv (1156) and ff_wcs (1121). At ss_hot the waveforms show VBG reaching its
+  final value only about 1 us after EN. The fast charger compares VREFC with the still-rising
+  VBG and stops at 0.73 V, 0.4 us after EN. The VREFC buffer then slews to 0.877 V, and the
+  bleed brings VREFC into the 0.5 % band only 1.9 us after EN. At ff_cold_highv the fault runs
+  the other way. VBG overshoots to 0.952 V (final 0.913 V) about 0.1 us after EN, the charger
+  follows it and leaves VREFC at 0.966 V, and the buffer, which can only pull down through its
+  bleed, lets VREFC fall to 0.893 V before it returns into the band 1.33 us after EN. The two ff
+  crossings at 85 C were not examined.
+- **VREFC at 1.08 V and 85 C.** VREFC is 0.869 V at ss_hot and 0.874 V at ff_hot_lowv,
+  against 0.905 V at ff_wcs (1.32 V, 85 C) and 0.894 to 0.914 V at the other crossings. The
+  band-gap output follows the supply at the hot end. VREFL comes from the same hold node, so the
+  ladder and the CDACs keep their ratio and only the full scale moves, by about 3.5 %.
+  vrefc_load_mv is also highest at these two corners (3.19 and 3.23 mV).
+- **Coarse thresholds at ff_hot_lowv.** err_max is 30.07 mV at both common modes, over the
+  25 mV project bound. The errors run from +10 mV at comparator 1 to -30 mV at comparator 15
+  (each known to +/-10 mV on the bench's 20 mV grid), so the thresholds are compressed by about
+  3 %. That matches the low VREFL at this corner, because the ladder span follows VREFL while
+  the bench's input ramp does not. The CDACs scale with VREFC in the same way, so the error
+  against the converter's own full scale is smaller than the figure says.
+- **Loop bench operating point.** At ss_cold_highv, ss_hot and ff_cold_highv, gmin and source
+  stepping fail and the transient fallback leaves the core copy with VREFC at 1.03, 0.53 and
+  1.01 V, so the bench stops as designed and gives no phase margin. The start-up and vrefc_load
+  benches show refgen running normally at those corners, so the fault is in the deck's
+  operating point. A copy of the deck without the starting values of the band-gap core nodes
+  landed in the same state at ss_hot.
+- **Calibration common mode at ff_hot_lowv.** cal_cm_error_mv is 27.25, against 1.01 to 7.25
+  at the locked corners. Under CAL the plates sit at 0.673 V at the fine strobes, while the
+  first conversion after CAL has them at 0.690 V with the input at 0.700 V, so the fine
+  comparators are trimmed 17 mV below their operating common mode. The first code after CAL is
+  still right (first_code_error 0).
+- **CDAC margin at ss_cold_highv.** cdac_margin_ns is 0.038 ns, below the 0.1 ns project bound
+  and the locked corners' 0.131 to 0.630 ns. PHF moves earlier with the higher supply (3.63 ns)
+  while the plates settle at 3.59 ns.
+- **Hold droop.** The droop is 9 to 10 mV at ff_hot_lowv and ff_wcs, like the 12.3 mV at ff,
+  and is part of the hold_droop row that is already open.
