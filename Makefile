@@ -62,7 +62,7 @@ CROSSED_BENCHES := ctrl_smoke loop vrefc_load startup hold timing trim skew cali
 crossed: all
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed: $$bench"; \
-	    signoff sim -j 3 signoff/crossed.toml $$bench || status=$$?; \
+	    signoff sim -j 3 sweeps/crossed.toml $$bench || status=$$?; \
 	done; exit $$status
 
 clean:

@@ -11,7 +11,7 @@ locked corners and their limits stay as they are.
 Running the crossings
 ---------------------
 
-The crossings have their own configuration, ``signoff/crossed.toml``, with the same cells,
+The crossings have their own configuration, ``sweeps/crossed.toml``, with the same cells,
 simulator settings and block benches as the sign-off configuration and no rows. You run every
 block bench at every crossing with::
 
@@ -19,7 +19,7 @@ block bench at every crossing with::
 
 or one bench at chosen crossings with::
 
-    signoff sim -j 3 signoff/crossed.toml timing --corner ss_hot,ff_hot_lowv
+    signoff sim -j 3 sweeps/crossed.toml timing --corner ss_hot,ff_hot_lowv
 
 The figures are printed as the runs finish and the run folders are left in
 ``build/signoff/crossed.sim.BENCH/``. The whole-converter decks (sine, ramp, wake) are not in
@@ -75,7 +75,7 @@ Results
 -------
 
 Every figure below is from a transistor-level schematic simulation (no layout is extracted).
-Each was made by ``signoff sim`` with ``signoff/crossed.toml`` on commit 8c32e7c, whose cells
+Each was made by ``signoff sim`` with ``sweeps/crossed.toml`` on commit 8c32e7c, whose cells
 are those of commit 4693724. The locked column repeats the tt, ss and ff figures of the run
 records for comparison. The timing bench was also rerun at ss on the same commit with
 ``signoff sim signoff/estero.toml timing --corner ss --at fs_mhz=80``, because coarse_front has

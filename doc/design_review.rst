@@ -251,6 +251,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - B5
      - Unit drivers that drive high in sleep drain the held VREFC.
      - serious
-     - Not done yet.
-     - ``wake`` prints ``vrefc_drop_mv`` across the sleep; ``signoff/pending`` row
-       vrefc_sleep_drivers.
+     - cdac has an EN input. In sleep the step-down units' pull-ups sit behind a PMOS header
+       in super cut-off and every plate is driven low; refgen's VREFC header and bleed switch
+       are series pairs with their middle nodes tied off.
+     - ``vrefc_sleep`` prints ``vrefc_net_na`` and ``vrefc_drift_mv`` over 100 us at every
+       corner; ``wake`` prints ``vrefc_drop_mv`` across the sleep.
