@@ -10,10 +10,6 @@ estero-subrange wake after a long sleep
 
 .include converter.inc
 
-* Integrate this deck with gear. Under trap the ss run stopped with 'Timestep too small' 11 clocks
-* after the 100 us sleep, while the same deck with a 10 us sleep, or with gear, ran to its end.
-.option method=gear
-
 * Stop the clock after the two rising edges that sleep entry needs. The source is stacked on
 * vwake with its positive node on clk_source, so that the two pulse trains add.
 vclk clk_source clk_run pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk} {asleep+1})
