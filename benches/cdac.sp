@@ -88,10 +88,10 @@ xbq15 q15 q15_source vbench 0 sg13g2_buf_1
 xbqb15 qb15 q15 vbench 0 sg13g2_inv_1
 
 * Four plates wired as in the core, with the reference from refgen
-xcdacap ap q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 0 0 vdd phd 0 vdd vrefc vdd 0 cdac
-xcdacan an qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vdd vdd phd 0 vdd vrefc vdd 0 cdac
-xcdacbp bp q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 vdd vdd vdd phd 0 vdd vrefc vdd 0 cdac
-xcdacbn bn qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 0 0 vdd phd 0 vdd vrefc vdd 0 cdac
+xcdacap ap q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 0 0 vdd phd 0 vrefc vdd 0 cdac
+xcdacan an qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vdd vdd phd 0 vrefc vdd 0 cdac
+xcdacbp bp q8 q7 q6 q5 q4 q3 q2 q1 q15 q14 q13 q12 q11 q10 q9 vdd vdd vdd phd 0 vrefc vdd 0 cdac
+xcdacbn bn qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 0 0 vdd phd 0 vrefc vdd 0 cdac
 xref vrefc vrefl vdd 0 vdd 0 refgen
 xrefcap1 vrefc 0 refcap
 xrefcap2 vrefc 0 refcap

@@ -9,9 +9,7 @@
 
 * allow more Newton iterations; with the default 100 the five copies together miss at tt and the
 * solver drops into the transient fallback, which lands in a wrong state
-* Step gmin dynamically: with the sleep stacks on VREFC, fixed gmin stepping and source stepping
-* both fail at ss, and the transient fallback starts VREFC at 0.66 V.
-.option itl1=400 gminsteps=1
+.option itl1=400
 
 * one refgen per loop, with the four parts of the VREFC reserve, a DC load on VREFC and the ladder
 .subckt refgen_loaded vrefc vrefl vdd laden iload=0

@@ -26,18 +26,10 @@ vsleep sleep_source 0 pwl(0 0 {(asleep-1.75)*tclk} 0 {(asleep-1.75)*tclk+100p} {
 vinp vinp_source 0 pulse({0.70-swing/2} {0.70+swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
 vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} {awake*tclk+0.2n} 100p 100p {tclk-100p} {2*tclk})
 
-* Start with 10 ps steps. With a 100 ps start the ff run stalled at 4 ns of the supply ramp
-* with 'Timestep too small'. The 500 ns ceiling only acts in the sleep, where the circuit is still
-* and the clock edges set no breakpoints.
+* Start with 10 ps steps. With the 50 ns ceiling that the sleep needs, a 100 ps start stalled
+* the ff run at 4 ns of the supply ramp with 'Timestep too small'.
 .control
-save clk valid dout5 dout4 dout3 dout2 dout1 dout0 vinp_source vinn_source i(vdda) rst_n sleep
-+ xadc.xcore.vrefc xadc.xcore.vrefl xadc.xcore.t2 xadc.xcore.ap xadc.xcore.an xadc.xcore.bp xadc.xcore.bn
-+ xadc.xcore.sp xadc.xcore.sn xadc.xcore.phs xadc.xcore.phc xadc.xcore.phd xadc.xcore.phf
-+ xadc.en_a xadc.laden_a xadc.hold_a xadc.run_a xadc.cal_a
-tran 10p $&tstop 0 500n uic
+tran 10p $&tstop 0 50n uic
 rusage time
 wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
-
-* Save the reference, the plates and the sequence for reading the waveforms around the wake
-wrdata wake_nodes.txt v(xadc.xcore.vrefc) v(xadc.xcore.vrefl) v(xadc.xcore.t2) v(xadc.xcore.ap)-v(xadc.xcore.an) v(xadc.xcore.bp)-v(xadc.xcore.bn) v(xadc.xcore.sp)-v(xadc.xcore.sn) v(xadc.xcore.phs) v(xadc.xcore.phc) v(xadc.xcore.phd) v(xadc.xcore.phf) v(xadc.en_a) v(xadc.laden_a) v(xadc.hold_a) v(xadc.run_a) v(xadc.cal_a)
 .endc

@@ -125,7 +125,7 @@ converter meets its code rows at tt and ff but not at ss, where the coarse front
      - 2.5 mV worst (limit 4 mV)
    * - Reference settling after EN or a slow supply ramp
      - tt / ss / ff
-     - 1048 / 870 / 968 ns (limit 1000 ns), with the refcap parts on VREFC
+     - 1330 / 1827 / 1103 ns (limit 1000 ns), with the refcap parts and refload on VREFC
    * - Least phase margin of the reference loops
      - tt / ss / ff
      - 53.7 / 56.4 / 53.3 deg (limit 45 deg)

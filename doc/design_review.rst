@@ -152,19 +152,18 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        coarse_front reached T2 through about 1 kohm on 1 pF.
      - serious
      - The T2 switches hang on the boosted gate of the bootswitch (new GATE port) and open
-       with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike. The
-       input-side tie to T2 after sampling has its own bootstrapped gate, because a plain
-       transmission gate left the sample 60 % settled at ss.
+       with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike.
      - ``skew`` bench prints ``coarse_skew_ps``, ``alpha`` and the plate delay at every
-       corner, with a goal of 30 ps on the skew.
+       corner, with a goal of 30 ps on the skew. At ss the input-side tie to T2 is still too
+       weak (``signoff/pending`` row coarse_front_ss); a bootstrapped tie on branch
+       coarse-tie-boost is not merged.
    * - W2
      - The ladder assumed alpha 0.80, the full core had 0.586, and the codes clipped at 6
        and 57.
      - serious
      - With W1 mended alpha is 0.78; the ladder step is 75.5 mV, set from the thresholds
        measured at tt with the full gate load. The thresholds still follow alpha's corner
-       shift. At ss the comparators' first stage runs out of input range for the outer
-       thresholds (note on the coarse tie at ss).
+       shift.
      - ``coarse`` bench (every threshold against 25 mV at two input common modes) and
        ``skew`` (alpha) at every corner; ``signoff/pending`` row coarse_alpha_corners.
    * - W3
@@ -251,8 +250,7 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - B5
      - Unit drivers that drive high in sleep drain the held VREFC.
      - serious
-     - cdac has an EN input. In sleep the step-down units' pull-ups sit behind a PMOS header
-       in super cut-off and every plate is driven low; refgen's VREFC header and bleed switch
-       are series pairs with their middle nodes tied off.
-     - ``vrefc_sleep`` prints ``vrefc_net_na`` and ``vrefc_drift_mv`` over 100 us at every
-       corner; ``wake`` prints ``vrefc_drop_mv`` across the sleep.
+     - Built on branch vrefc-sleep-drivers with its own ``vrefc_sleep`` bench, and not merged
+       (note on VREFC in sleep).
+     - ``wake`` prints ``vrefc_drop_mv`` across the sleep; ``signoff/pending`` row
+       vrefc_sleep_drivers.

@@ -5,6 +5,75 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Design as it stands, 2026-12-21
+-------------------------------
+
+The cells and the whole-converter decks are those of the full run with trap integration below,
+so its figures stand. Only the startup bench changed: it now loads VREFC with refload, as the
+converter does through the cold start. ``signoff sim signoff/estero.toml startup`` on the
+commit that made the change gave settle_ns 1330.4, 1826.9 and 1103.3 at tt, ss and ff
+(settle_ramp_ns 383.5, 1118.8 and -566.9, refgen_ua 73.6, 62.9 and 85.8). The note on the
+reference start-up under refload explains the figures.
+
+The crossed corners were run with ``make crossed`` on the cells of commit 4693724, which had
+the bootstrapped coarse tie; their figures are in the page on crossed corners.
+
+Run of the merged repairs, 2026-12-21
+-------------------------------------
+
+Three repairs were merged and run together: the bootstrapped coarse tie (note on the coarse tie
+at ss), the sleep repair of cdac and refgen (note on VREFC in sleep) and refgen's loaded park
+(note on the reference start-up under refload), with the loop deck's dynamic gmin stepping.
+``.ci/run`` ran in a fresh clone of that state (commit dfd77bd, kept as branch merged-repairs)
+with an empty HOME on 8 cores that also ran two helpers' runs and the copies below. Because its
+whole-converter decks failed at tt, none of the three repairs is in the design. Figures read
+from the run folders (CPU time is the total analysis time of each run log):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 28 28 29
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - sine
+     - stopped at 1.061 us, 'Timestep too small' (1,077 s)
+     - code_error_max 9, delay_ps 447.4, track_gain 0.96694, analog_mw 0.9851 (2,288 s)
+     - code_error_max 1, delay_ps 194.2, track_gain 0.99630, analog_mw 1.4397 (2,392 s)
+   * - ramp
+     - stopped at 1.561 us, 'Timestep too small' (2,263 s)
+     - code_error_max 18, cold_clocks 139, cold_wrong_valid 10 (3,120 s)
+     - code_error_max 2, cold_clocks 158, cold_wrong_valid 24 (3,309 s)
+   * - wake
+     - wake_clocks 10, wake_wrong_valid 3, sleep_ua 0.065, vrefc_wake_v 0.940 (2,022 s)
+     - wake_clocks 7, wake_wrong_valid 1, sleep_ua 0.006, vrefc_wake_v 0.907 (1,932 s)
+     - wake_clocks 9, wake_wrong_valid 2, sleep_ua 1.822, vrefc_wake_v 0.938 (1,827 s)
+
+Before the full run, ``signoff sim`` on the same state gave: loop phase_margin_deg 53.70, 56.38
+and 53.35; hold_droop_mv -1.76, -1.44 and 12.49; timing at ss fine_margin_ns -0.06 and no
+100 MS/s figure (PHF after CLK rises); calib at ss cal_diff_max_uv 8.59 and first_code_error 14
+(the first sample after CAL is on the positive peak, where the outer coarse comparators decide
+low).
+
+Copies of the tt sine deck, each with one repair taken back out, locate the stall:
+
+- the coarse tie alone (commit 4693724, ``signoff sim`` in a second clone): code_error_max 1,
+  delay_ps 199.2, track_gain 0.99433, analog_mw 1.1729, 1,921 s; the same commit at ss gave no
+  delay fit (codes fit best at the end of the search range), track_gain 0.97046, 2,104 s;
+- the merged state with the previous cdac (sleep stacks and loaded park in refgen, coarse tie):
+  stopped at 0.899 us with 'Timestep too small';
+- the merged state with the previous refgen (sleep repair of cdac, coarse tie): stopped at 1.274 us with 'Timestep too small', the log naming the node inside the kit buffer that drives CLK (xbclk.net1);
+- the merged state with ``xmu=0.49`` (damped trapezoidal rule): stopped at 1.261 us with 'Timestep too small'.
+
+Just before the stall at 1.061 us, the saved nodes alternate from one time point to the next
+(sp - sn between 0.1930 and 0.1937 V, PHD around 1.2 V by up to 40 mV), the ringing of the
+trapezoidal rule on a stiff node, while CAL is high and PHF rises. Every copy that carried the
+bootstrapped tie together with one other repair stopped, while the tie alone ran to the end; the
+coarse bench with the tie had also stopped at ss on the node inside its clock buffer. The
+booster's fast internal edges are the first suspect, and none of this was settled in the
+session.
+
 Full run with trap integration, 2026-12-20
 ------------------------------------------
 
@@ -40,7 +109,7 @@ commit 0687813, which starts that deck with 10 ps steps and changes nothing else
      - tt, ss, ff
      - wake_clocks 6, no figure ('Timestep too small' at 101.36 us, just after the wake), 10;
        wake_wrong_valid 0, none, 2; sleep_ua 0.062, none, 1.745; vrefc_drop_mv -37.1, none,
-       -13.8 (VREFC rises in sleep)
+       -13.8 (read at the first valid code, near the top of the VREFC overshoot after the wake, so not the drift in sleep; see the note on the wake deck)
      - 3,006 s, 2,637 s to the stop, 3,062 s
    * - trim
      - tt, 16 samples
@@ -103,7 +172,7 @@ on the next commit, which mends only that deck, run beside it.
    * - wake (rerun)
      - tt, ss, ff
      - wake_clocks 6, 15, 6; wake_wrong_valid 0, 2, 0; sleep_ua 0.062, 0.005, 1.770;
-       vrefc_drop_mv -37.3, -15.9, -13.5 (VREFC rises in sleep)
+       vrefc_drop_mv -37.3, -15.9, -13.5 (read at the first valid code, near the top of the VREFC overshoot after the wake)
      - 3,284 s, 3,242 s, 3,308 s
    * - trim
      - tt, 16 samples

@@ -362,12 +362,12 @@ C {devices/lab_pin.sym} 160 4240 0 0 {name=l219 lab=RUNB}
 C {devices/lab_pin.sym} 200 4210 0 0 {name=l220 lab=AMPC}
 C {devices/lab_pin.sym} 200 4240 0 0 {name=l221 lab=VDD}
 T {PMOS half of the gate switch} 210 4280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 4440 0 0 {name=MP25C l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 4470 0 0 {name=l222 lab=MIDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 4440 0 0 {name=MP25C l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -580 4470 0 0 {name=l222 lab=SRCC}
 C {devices/lab_pin.sym} -620 4440 0 0 {name=l223 lab=ENB}
 C {devices/lab_pin.sym} -580 4410 0 0 {name=l224 lab=VDD}
 C {devices/lab_pin.sym} -580 4440 0 0 {name=l225 lab=VDD}
-T {80/0.2 um: upper header, twice 40 um since two sit in series} -570 4480 0 0 0.2 0.2 {}
+T {40/0.2 um: header, 3 mV at 70 uA, cuts the pass in sleep} -570 4480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 4440 0 0 {name=MP26C l=0.3u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -320 4470 0 0 {name=l226 lab=VREFC}
 C {devices/lab_pin.sym} -360 4440 0 0 {name=l227 lab=GC}
@@ -389,9 +389,9 @@ T {7 pF to VDD: zero near 0.5 MHz, and the charger ramp does not couple into the
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 4640 0 0 {name=MN27C l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -320 4610 0 0 {name=l236 lab=VREFC}
 C {devices/lab_pin.sym} -360 4640 0 0 {name=l237 lab=EN}
-C {devices/lab_pin.sym} -320 4670 0 0 {name=l238 lab=KM}
+C {devices/lab_pin.sym} -320 4670 0 0 {name=l238 lab=KC}
 C {devices/lab_pin.sym} -320 4640 0 0 {name=l239 lab=VSS}
-T {bleed enable, its gate 0.9 V below VREFC in sleep with KM at VDD} -310 4680 0 0 0.2 0.2 {}
+T {bleed enable on the drain side, so no VBN gate sees VREF in sleep} -310 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 4640 0 0 {name=MN26C l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 4610 0 0 {name=l240 lab=KC}
 C {devices/lab_pin.sym} -100 4640 0 0 {name=l241 lab=VBN}
@@ -591,12 +591,12 @@ C {devices/lab_pin.sym} 160 6450 0 0 {name=l369 lab=RST}
 C {devices/lab_pin.sym} 200 6480 0 0 {name=l370 lab=VSS}
 C {devices/lab_pin.sym} 200 6450 0 0 {name=l371 lab=VSS}
 T {discharges VREFL in reset} 210 6490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 6650 0 0 {name=MP48 l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 6650 0 0 {name=MP48 l=0.3u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 6680 0 0 {name=l372 lab=RP}
 C {devices/lab_pin.sym} -620 6650 0 0 {name=l373 lab=RP}
 C {devices/lab_pin.sym} -580 6620 0 0 {name=l374 lab=VDD}
 C {devices/lab_pin.sym} -580 6650 0 0 {name=l375 lab=VDD}
-T {12/0.3 um: at the MN48 current, parks the gate near its level under refload and the bleed} -570 6690 0 0 0.2 0.2 {}
+T {240/0.3 um: three passes wide, parks the gate at the bleed current} -570 6690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -340 6650 0 0 {name=RRP w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=6 m=1}
 C {devices/lab_pin.sym} -340 6620 0 0 {name=l376 lab=RP}
 C {devices/lab_pin.sym} -340 6680 0 0 {name=l377 lab=RPE}
@@ -609,16 +609,16 @@ C {devices/lab_pin.sym} -60 6650 0 0 {name=l381 lab=VSS}
 T {RRP enable, only before the first start} -50 6690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 6650 0 0 {name=MN58 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 6620 0 0 {name=l382 lab=RP}
-C {devices/lab_pin.sym} 160 6650 0 0 {name=l383 lab=PARK}
+C {devices/lab_pin.sym} 160 6650 0 0 {name=l383 lab=CHG}
 C {devices/lab_pin.sym} 200 6680 0 0 {name=l384 lab=RPN}
 C {devices/lab_pin.sym} 200 6650 0 0 {name=l385 lab=VSS}
-T {replica enable, on PARK so that RP cannot pull ZC up before the park switches open} 210 6690 0 0 0.2 0.2 {}
+T {replica enable while charging} 210 6690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 6850 0 0 {name=MN48 l=1u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 6820 0 0 {name=l386 lab=RPN}
 C {devices/lab_pin.sym} -620 6850 0 0 {name=l387 lab=VBN}
 C {devices/lab_pin.sym} -580 6880 0 0 {name=l388 lab=VSS}
 C {devices/lab_pin.sym} -580 6850 0 0 {name=l389 lab=VSS}
-T {64/1 um: about 64 uA at tt, moves the 7 pF compensation cap within the charge time} -570 6890 0 0 0.2 0.2 {}
+T {64/1 um: 24 uA, moves the 7 pF compensation cap within the charge time} -570 6890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 6850 0 0 {name=MN50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -320 6820 0 0 {name=l390 lab=GC}
 C {devices/lab_pin.sym} -360 6850 0 0 {name=l391 lab=PARK}
@@ -631,13 +631,13 @@ C {devices/lab_pin.sym} -100 6850 0 0 {name=l395 lab=PARKB}
 C {devices/lab_pin.sym} -60 6820 0 0 {name=l396 lab=RP}
 C {devices/lab_pin.sym} -60 6850 0 0 {name=l397 lab=VDD}
 T {PMOS half of the park switch} -50 6890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 6850 0 0 {name=MN52 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 6850 0 0 {name=MN52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 6820 0 0 {name=l398 lab=ZC}
 C {devices/lab_pin.sym} 160 6850 0 0 {name=l399 lab=PARK}
 C {devices/lab_pin.sym} 200 6880 0 0 {name=l400 lab=RP}
 C {devices/lab_pin.sym} 200 6850 0 0 {name=l401 lab=VSS}
-T {8/0.13 um: parks the compensation cap as well, settles 7 pF onto RP within the charge at ss} 210 6890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 7050 0 0 {name=MP52 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {parks the compensation cap as well, so the gate does not jump back through RZC} 210 6890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 7050 0 0 {name=MP52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 7080 0 0 {name=l402 lab=ZC}
 C {devices/lab_pin.sym} -620 7050 0 0 {name=l403 lab=PARKB}
 C {devices/lab_pin.sym} -580 7020 0 0 {name=l404 lab=RP}
@@ -744,28 +744,3 @@ C {sg13g2_pr/cap_cmim.sym} -340 8260 0 0 {name=CDL model=cap_cmim w=58u l=58u m=
 C {devices/lab_pin.sym} -340 8230 0 0 {name=l468 lab=VREFL}
 C {devices/lab_pin.sym} -340 8290 0 0 {name=l469 lab=VSS}
 T {5 pF: local decoupling, holds VREFL in sleep} -310 8300 0 0 0.2 0.2 {}
-T {Sleep stacks on VREFC} -700 8540 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 8600 0 0 {name=MP25D l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 8630 0 0 {name=l2001 lab=SRCC}
-C {devices/lab_pin.sym} -580 8570 0 0 {name=l2002 lab=MIDC}
-C {devices/lab_pin.sym} -620 8600 0 0 {name=l2003 lab=ENB}
-C {devices/lab_pin.sym} -580 8600 0 0 {name=l2004 lab=VDD}
-T {80/0.2 um: lower header, its gate 0.42 V above SRCC in sleep at ff with MIDC grounded} -570 8640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 8600 0 0 {name=MN25D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -320 8570 0 0 {name=l2005 lab=MIDC}
-C {devices/lab_pin.sym} -320 8630 0 0 {name=l2006 lab=VSS}
-C {devices/lab_pin.sym} -360 8600 0 0 {name=l2007 lab=ENB}
-C {devices/lab_pin.sym} -320 8600 0 0 {name=l2008 lab=VSS}
-T {grounds MIDC in sleep, minimum} -310 8640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 8600 0 0 {name=MN27D l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 8570 0 0 {name=l2009 lab=KM}
-C {devices/lab_pin.sym} -60 8630 0 0 {name=l2010 lab=KC}
-C {devices/lab_pin.sym} -100 8600 0 0 {name=l2011 lab=EN}
-C {devices/lab_pin.sym} -60 8600 0 0 {name=l2012 lab=VSS}
-T {second bleed switch, same size as MN27C} -50 8640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 8600 0 0 {name=MP27D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 8630 0 0 {name=l2013 lab=KM}
-C {devices/lab_pin.sym} 200 8570 0 0 {name=l2014 lab=VDD}
-C {devices/lab_pin.sym} 160 8600 0 0 {name=l2015 lab=EN}
-C {devices/lab_pin.sym} 200 8600 0 0 {name=l2016 lab=VDD}
-T {lifts KM in sleep, minimum} 210 8640 0 0 0.2 0.2 {}

@@ -39,7 +39,9 @@ Hazards met on the way
     ss. On D2 it passes at tt, ss and ff (the operating point alone, run by hand).
 
 Results
-  Skew and coarse benches with ``signoff sim``, before and after the change:
+  Skew and coarse benches with ``signoff sim``, before and after the change. After: the skew
+  bench in a helper's clone with the tie alone, the coarse bench at tt there and at ss on commit
+  4693724; the coarse bench at ff was not run with the tie alone.
 
   .. list-table::
      :header-rows: 1
@@ -49,16 +51,16 @@ Results
        - After (tt, ss, ff)
      * - coarse_skew_ps
        - 8.56, 160.08, 7.41
-       - SKEW_AFTER
+       - 4.0, 8.8, 4.5
      * - alpha (skew bench)
        - 0.7838, 0.4872, 0.7741
-       - ALPHA_AFTER
+       - 0.798, 0.815, 0.777
      * - err_max_cm675_mv
        - 20.13, 140.12, 10.07
-       - ERR675_AFTER
+       - 20.13, no figure (ten comparators without a single threshold), not run
      * - err_max_cm725_mv
        - 10.13, 160.12, 10.07
-       - ERR725_AFTER
+       - not recorded, no figure (seven comparators without a single threshold), not run
 
   The held coarse sample now matches the plates at every corner. Alpha at tt rose 1.8 % with
   the settled tie, so a ladder that follows alpha would take a step of 76.9 mV instead of
@@ -84,3 +86,15 @@ Cost
   T2 now supplies the charge of the booster's bottom plate as well as the common-mode charge of
   the input sides. At the start of hold the T2 tap dips by about 120 mV (48 mV before) and is
   back within 30 mV of its settled value when PHC rises at ss.
+
+Not in the design
+  The tie was merged with the sleep repair and refgen's loaded park and run in the whole
+  converter (branch merged-repairs, see the run records). With the tie alone the sine deck met
+  its row at tt (code_error_max 1, analog_mw 1.1729), but the merged state stopped at tt under
+  trap, and at ff its ramp deck gave 2 LSB with 24 wrong valid codes in the cold start. Copies
+  with the tie and either of the other repairs also stopped at tt, once on the node inside the
+  clock buffer, as the coarse bench with the tie had at ss. Until
+  those are traced to one change, and because the ss rows still miss with the tie for the
+  comparator reason above, the design keeps the previous tie and this cell is on branch
+  coarse-tie-boost.
+

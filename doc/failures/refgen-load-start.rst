@@ -95,3 +95,13 @@ Still open
 
   At tt the charge now ends while the band-gap is still on its plateau near 0.81 V. VREFC then
   follows the hold node up with about 10 mV of overshoot.
+
+Not in the design
+  The loaded park was merged with the bootstrapped coarse tie and the sleep repair and run in
+  the whole converter (branch merged-repairs, see the run records). There the sine and ramp
+  decks stopped at tt with 'Timestep too small' under trap, at 1.06 and 1.56 us. A copy of the
+  merged design with the previous cdac, so with refgen's sleep stacks and loaded park and the
+  coarse tie as its only changes, stopped the same way at 0.90 us. The design keeps the
+  previous refgen, and the park is on branch refgen-load-park until the stall is understood.
+  The tie alone ran to the end of the same deck, so the tie's booster is the first suspect. The
+  park has not yet been run in the whole converter without the tie.

@@ -68,3 +68,13 @@ Cost
   of a wake. This was not simulated in the wake deck. The supply current of the bench's blocks
   in sleep at ff rises from 0.26 to 0.32 uA. The new path runs from VDD through refgen's upper
   header into the grounded middle node.
+
+Not in the design
+  This repair was merged with the bootstrapped coarse tie and the loaded park of refgen and run
+  in the whole converter (branch merged-repairs, see the run records), where the sine and ramp
+  decks stopped at tt under trap. The stall has not been traced to one of the three, so the
+  design keeps the previous cdac and refgen, and this repair with its vrefc_sleep bench is on
+  branch vrefc-sleep-drivers.
+  Copies of the tt sine deck with the coarse tie and this repair alone also stopped, at 1.27 us,
+  while the tie alone ran, so the tie's booster is the first suspect. This repair has not yet been
+  run in the whole converter without the tie.

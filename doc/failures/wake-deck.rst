@@ -138,3 +138,9 @@ Results
 
   Every run stays above the
   20-minute target, because the cold start alone takes about 18 CPU minutes.
+
+Not in the design
+  The deck with the 500 ns ceiling ran with the bootstrapped coarse tie, which is not in the
+  design, and its tt run then missed the wake row where the earlier deck met it. The deck of
+  the design keeps its 50 ns ceiling, and the 500 ns ceiling is on branch wake-deck-ceiling
+  until it has been run on the design as it stands.

@@ -30,7 +30,8 @@ models (no layout has been extracted yet, and the model-based rows are not built
 names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the
 full run with trap integration for the whole-converter decks (the wake rows from a rerun of
 the wake deck with shorter first steps), and the earlier full run for the block benches whose
-cells and decks have not changed since. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C)
+cells and decks have not changed since, except the startup bench, whose run with refload is
+recorded under the design as it stands. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C)
 and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff | Status |
@@ -44,7 +45,7 @@ and ff (1.32 V, 85 C).
 | Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
 | Offset before trim, 16 samples (trim) | printed | 10.0 worst | | | |
 | Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 | met |
-| Reference settling (startup) | 1000 ns | 1048 | 870 | 968 | missed at tt |
+| Reference settling with refload (startup) | 1000 ns | 1330 | 1827 | 1103 | missed |
 | Track gain of the plates against the source (sine) | printed | 0.9943 | 0.9740 | 0.9965 | |
 | Coarse sampling skew (skew) | 30 ps (project bound) | 8.6 | 160.1 | 7.4 | missed at ss |
 | VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.33 / 1.35 | 1.46 / 0.33 | 2.86 / 2.09 | missed at code 0, ff |
@@ -56,6 +57,16 @@ its input sides to T2 has too little gate drive at 1.08 V and -40 C, so the coar
 settled only about 60 % when the coarse comparators strobe. That one fault accounts for the ss
 misses of the sine, ramp, cold-start and skew rows. The wake deck stops just after the wake at
 ss under trap integration, so it gives no figure there.
+
+Three repairs were built and run together but are not in the design, because with all three the
+whole-converter decks stopped at tt under trap integration (`doc/runs.rst`, run of the merged
+repairs). A bootstrapped input tie in coarse_front settles the coarse sample at every corner and
+then shows the next fault at ss, where the outer coarse comparators run out of input range. The
+sleep repair holds the net current out of VREFC under 2.1 nA at every corner. A park of the VREFC
+buffer at its loaded gate voltage settles the reference in 432 to 878 ns with refload. Each is on
+its own branch with its note in `doc/failures/`. The reference settling row now carries refload
+on VREFC, as the converter does through the cold start, and misses at every corner. The block
+benches were also run at crossed corners outside CI (`doc/crossed-corners.rst`, `make crossed`).
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
 
