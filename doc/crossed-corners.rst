@@ -76,7 +76,10 @@ Results
 
 Every figure below is from a transistor-level schematic simulation (no layout is extracted).
 Each was made by ``signoff sim`` with ``sweeps/crossed.toml`` on commit 8c32e7c, whose cells
-are those of commit 4693724. The locked column repeats the tt, ss and ff figures of the run
+are those of commit 4693724. That commit carried the bootstrapped coarse tie, which is not in
+the design as it stands (note on the coarse tie at ss), so the benches that contain coarse_front
+(timing, skew, calib, coarse) must be run again on the design before their crossed figures
+apply to it. The locked column repeats the tt, ss and ff figures of the run
 records for comparison. The timing bench was also rerun at ss on the same commit with
 ``signoff sim signoff/estero.toml timing --corner ss --at fs_mhz=80``, because coarse_front has
 changed since the recorded run.
