@@ -50,6 +50,12 @@ from the run folders (CPU time is the total analysis time of each run log):
      - wake_clocks 7, wake_wrong_valid 1, sleep_ua 0.006, vrefc_wake_v 0.907 (1,932 s)
      - wake_clocks 9, wake_wrong_valid 2, sleep_ua 1.822, vrefc_wake_v 0.938 (1,827 s)
 
+The block benches of the same run gave: coarse err_max_cm675_mv and err_max_cm725_mv 20.13 and
+20.13 at tt, 10.07 and 10.07 at ff, and no figure at ss (10 and 8 comparators without a single
+threshold, alpha 0.8223); skew coarse_skew_ps 4.38, 8.98 and 5.41 with alpha 0.7978, 0.8153 and
+0.7766; cdac vrefc_dip_k0_mv 3.01, 2.03 and 3.11 and vrefc_dip_k15_mv 1.11, 0.29 and 1.90;
+timing fine_margin_ns 1.209, -0.060 and 1.815.
+
 Before the full run, ``signoff sim`` on the same state gave: loop phase_margin_deg 53.70, 56.38
 and 53.35; hold_droop_mv -1.76, -1.44 and 12.49; timing at ss fine_margin_ns -0.06 and no
 100 MS/s figure (PHF after CLK rises); calib at ss cal_diff_max_uv 8.59 and first_code_error 14

@@ -62,6 +62,10 @@ Results
        - 10.13, 160.12, 10.07
        - not recorded, no figure (seven comparators without a single threshold), not run
 
+  In the run of the merged repairs, which carried this cell, the coarse bench gave 20.13 mV at
+  both common modes at tt, 10.07 mV at ff and no figure at ss, and the skew bench 4.38, 8.98 and
+  5.41 ps.
+
   The held coarse sample now matches the plates at every corner. Alpha at tt rose 1.8 % with
   the settled tie, so a ladder that follows alpha would take a step of 76.9 mV instead of
   75.5 mV. The coarse bench at tt meets its goal without that change.
