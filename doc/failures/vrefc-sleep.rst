@@ -78,3 +78,6 @@ Not in the design
   Copies of the tt sine deck with the coarse tie and this repair alone also stopped, at 1.27 us,
   while the tie alone ran, so the tie's booster is the first suspect. This repair has not yet been
   run in the whole converter without the tie.
+  In the run of the merged repairs the cdac bench's code-0 dip read 3.01, 2.03 and 3.11 mV at
+  tt, ss and ff, where the design as it stands gives 2.33, 1.46 and 2.86 mV and this repair
+  alone gave 2.37 mV at tt, so the rise at tt came with the other repairs and was not traced.
