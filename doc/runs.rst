@@ -69,16 +69,20 @@ Copies of the tt sine deck, each with one repair taken back out, locate the stal
   delay fit (codes fit best at the end of the search range), track_gain 0.97046, 2,104 s;
 - the merged state with the previous cdac (sleep stacks and loaded park in refgen, coarse tie):
   stopped at 0.899 us with 'Timestep too small';
-- the merged state with the previous refgen (sleep repair of cdac, coarse tie): stopped at 1.274 us with 'Timestep too small', the log naming the node inside the kit buffer that drives CLK (xbclk.net1);
-- the merged state with ``xmu=0.49`` (damped trapezoidal rule): stopped at 1.261 us with 'Timestep too small'.
+- the merged state with the previous refgen (sleep repair of cdac, coarse tie): stopped at
+  1.274 us with 'Timestep too small', the log naming the node inside the kit buffer that drives
+  CLK (xbclk.net1);
+- the merged state with the previous coarse tie (sleep repair and loaded park): stopped at
+  1.596 us, in the deck's last clock, with 'Timestep too small';
+- the merged state with ``xmu=0.49`` (damped trapezoidal rule): stopped at 1.261 us with
+  'Timestep too small'.
 
 Just before the stall at 1.061 us, the saved nodes alternate from one time point to the next
 (sp - sn between 0.1930 and 0.1937 V, PHD around 1.2 V by up to 40 mV), the ringing of the
-trapezoidal rule on a stiff node, while CAL is high and PHF rises. Every copy that carried the
-bootstrapped tie together with one other repair stopped, while the tie alone ran to the end; the
-coarse bench with the tie had also stopped at ss on the node inside its clock buffer. The
-booster's fast internal edges are the first suspect, and none of this was settled in the
-session.
+trapezoidal rule on a stiff node, while CAL is high and PHF rises. Every copy with two of the
+three repairs stopped, while the tie alone ran to the end, so the stall is not traced to one
+change. The coarse bench with the tie had also stopped at ss on the node inside its clock
+buffer.
 
 Full run with trap integration, 2026-12-20
 ------------------------------------------

@@ -103,5 +103,5 @@ Not in the design
   merged design with the previous cdac, so with refgen's sleep stacks and loaded park and the
   coarse tie as its only changes, stopped the same way at 0.90 us. The design keeps the
   previous refgen, and the park is on branch refgen-load-park until the stall is understood.
-  The tie alone ran to the end of the same deck, so the tie's booster is the first suspect. The
-  park has not yet been run in the whole converter without the tie.
+  With the park and the sleep repair but the previous coarse tie, the same deck stopped at
+  1.60 us, in its last clock. The park alone has not yet been run in the whole converter.

@@ -75,9 +75,9 @@ Not in the design
   decks stopped at tt under trap. The stall has not been traced to one of the three, so the
   design keeps the previous cdac and refgen, and this repair with its vrefc_sleep bench is on
   branch vrefc-sleep-drivers.
-  Copies of the tt sine deck with the coarse tie and this repair alone also stopped, at 1.27 us,
-  while the tie alone ran, so the tie's booster is the first suspect. This repair has not yet been
-  run in the whole converter without the tie.
+  Copies of the tt sine deck with this repair and the tie stopped at 1.27 us, and with this
+  repair and the park, without the tie, at 1.60 us, in the deck's last clock. This repair alone
+  has not yet been run in the whole converter.
   In the run of the merged repairs the cdac bench's code-0 dip read 3.01, 2.03 and 3.11 mV at
   tt, ss and ff, where the design as it stands gives 2.33, 1.46 and 2.86 mV and this repair
   alone gave 2.37 mV at tt, so the rise at tt came with the other repairs and was not traced.
