@@ -97,7 +97,8 @@ Not in the design
   its row at tt (code_error_max 1, analog_mw 1.1729), but the merged state stopped at tt under
   trap, and at ff its ramp deck gave 2 LSB with 24 wrong valid codes in the cold start. Copies
   with the tie and either of the other repairs also stopped at tt, once on the node inside the
-  clock buffer, as the coarse bench with the tie had at ss. Until
+  clock buffer, as the coarse bench with the tie had at ss, and so did a copy with the other two
+  repairs and the previous tie. Until
   those are traced to one change, and because the ss rows still miss with the tie for the
   comparator reason above, the design keeps the previous tie and this cell is on branch
   coarse-tie-boost.
