@@ -26,8 +26,10 @@ at ss), the sleep repair of cdac and refgen (note on VREFC in sleep) and refgen'
 (note on the reference start-up under refload), with the loop deck's dynamic gmin stepping.
 ``.ci/run`` ran in a fresh clone of that state (commit dfd77bd, kept as branch merged-repairs)
 with an empty HOME on 8 cores that also ran two helpers' runs and the copies below. Because its
-whole-converter decks failed at tt, none of the three repairs is in the design. Figures read
-from the run folders (CPU time is the total analysis time of each run log):
+whole-converter decks failed at tt, none of the three repairs is in the design. The run took
+6,076 s and ended SIGNOFF FAIL, with no figure at tt for convert_tt, power, convert, ramp_codes
+and cold_start. Figures read from the run folders (CPU time is the total analysis time of each
+run log):
 
 .. list-table::
    :header-rows: 1
