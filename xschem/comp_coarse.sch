@@ -19,102 +19,102 @@ C {devices/opin.sym} -600 -180 0 0 {name=p12 lab=OUTP}
 C {devices/opin.sym} -600 -160 0 0 {name=p13 lab=OUTN}
 C {devices/iopin.sym} -600 -140 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -600 -120 0 0 {name=p15 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIP1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=XP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=SP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 30 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIP2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 30 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=XP}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=SP}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 330 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIP3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 330 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=XP}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=SP}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 630 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MIP4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 630 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MIP4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=XP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=SP}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 930 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIP5 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 930 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIP5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=RP1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {reference unit, same size as a signal unit} 1230 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MIP6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1230 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MIP6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=XP}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=RP2}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {reference unit, same size as a signal unit} 1530 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MIP7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1530 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MIP7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=XP}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=RP3}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
-T {reference unit, same size as a signal unit} 1830 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MIP8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1830 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MIP8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=XP}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l31 lab=RP4}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {reference unit, same size as a signal unit} 2130 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 2130 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=XN}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l35 lab=SN}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 30 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MIN2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 30 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l37 lab=XN}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l39 lab=SN}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l40 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 330 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MIN3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 330 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MIN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l41 lab=XN}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l43 lab=SN}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MIN4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 630 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MIN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l45 lab=XN}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l47 lab=SN}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l48 lab=VSS}
-T {signal unit, four make the 1 um2 signal gate} 930 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MIN5 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal unit 0.5/0.5: four make the 1 um2 signal gate; W/L of 1 slows the first stage so the latch tail is on before FP and FN fall (ss)} 930 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MIN5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l49 lab=XN}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l51 lab=RN1}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l52 lab=VSS}
-T {reference unit, same size as a signal unit} 1230 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MIN6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1230 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MIN6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l53 lab=XN}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l55 lab=RN2}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l56 lab=VSS}
-T {reference unit, same size as a signal unit} 1530 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MIN7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1530 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MIN7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l57 lab=XN}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l59 lab=RN3}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l60 lab=VSS}
-T {reference unit, same size as a signal unit} 1830 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MIN8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference unit, same size as a signal unit (0.5/0.5)} 1830 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MIN8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 170 0 0 {name=l61 lab=XN}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l63 lab=RN4}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l64 lab=VSS}
-T {reference unit, same size as a signal unit} 2130 190 0 0 0.15 0.15 {}
+T {reference unit, same size as a signal unit (0.5/0.5)} 2130 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l65 lab=FP}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l66 lab=XP}
