@@ -80,6 +80,16 @@ end
 echo "q_after_positive = $&qpos"
 echo "q_after_negative = $&qneg"
 
+* count wrong signs at +1 mV (Q must be high) and -1 mV (Q must be low)
+let sign_errors = 0
+if qpos < half
+  let sign_errors = sign_errors + 1
+end
+if qneg > half
+  let sign_errors = sign_errors + 1
+end
+echo "sign_errors = $&sign_errors"
+
 * measure gate capacitance of SP with the strobe high
 alterparam strobe_dc=1
 reset

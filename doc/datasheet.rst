@@ -85,10 +85,11 @@ node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the w
 Specifications
 --------------
 
-The figures are from the schematic, in the runs that ``doc/runs.rst`` records (the full run with
-trap integration for the whole converter, the earlier full run for unchanged block benches). The
-converter meets its code rows at tt and ff but not at ss, where the coarse front end is too slow;
-``signoff/pending`` gives each open row with its figure.
+The figures are from the schematic, in the runs that ``doc/runs.rst`` records (the run of the
+coarse tie and comparator repair for the whole converter, the earlier full runs for unchanged
+block benches). The converter meets its code rows at tt and ff. At ss the slow ramp has one code
+2 LSB off and the sine deck's delay fit finds no delay in its window; ``signoff/pending`` gives
+each open row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -104,22 +105,23 @@ converter meets its code rows at tt and ff but not at ss, where the coarse front
      - 80 MS/s
    * - Analog supply power
      - tt, 1.2 V, 27 C, full-scale sine
-     - 1.167 mW (limit 1.2 mW)
+     - 1.176 mW (limit 1.2 mW)
    * - Analog sleep current
      - ff, 1.32 V, 85 C, 100 us sleep
-     - 1.745 uA (limit 10 uA)
+     - 1.757 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
      - tt / ss / ff
-     - 1 / 10 / 1 LSB (limit 1 LSB)
+     - 1 / no figure (delay fit) / 1 LSB (limit 1 LSB)
    * - Largest code error, slow ramp
      - tt / ss / ff
-     - 1 / 10 / 1 LSB (limit 1 LSB)
+     - 1 / 2 / 1 LSB (limit 1 LSB)
    * - First valid code after reset release
      - tt / ss / ff
-     - 86 / no figure / 86 clocks (limit 96)
+     - 86 / 128 / 86 clocks (limit 96); at ss the first valid code comes after 84, and a
+       2 LSB code at clock 126 restarts the count
    * - First valid code after a 100 us sleep
      - tt / ss / ff
-     - 6 / no figure / 10 clocks (limit 8)
+     - 6 / 6 / 6 clocks (limit 8)
    * - Fine offset after trim, 16 samples
      - tt
      - 2.5 mV worst (limit 4 mV)

@@ -154,9 +154,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - The T2 switches hang on the boosted gate of the bootswitch (new GATE port) and open
        with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike.
      - ``skew`` bench prints ``coarse_skew_ps``, ``alpha`` and the plate delay at every
-       corner, with a goal of 30 ps on the skew. At ss the input-side tie to T2 is still too
-       weak (``signoff/pending`` row coarse_front_ss); a bootstrapped tie on branch
-       coarse-tie-boost is not merged.
+       corner, with a goal of 30 ps on the skew: 3.68, 8.02 and 4.12 ps at tt, ss and ff
+       since the input-side tie to T2 is bootstrapped (note on the coarse tie at ss).
    * - W2
      - The ladder assumed alpha 0.80, the full core had 0.586, and the codes clipped at 6
        and 57.
@@ -189,7 +188,9 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - serious
      - Not mended. clkgen is unchanged, because PHC must wait for coarse_front's input tie
        and the chain after PHD already matches the CDAC settling time; an earlier PHC broke
-       the coarse decision at tt. The other cells must meet their own timing budget first.
+       the coarse decision at tt, perhaps through the comparator race found since (note on
+       the coarse comparator race); an earlier PHC has not been tried again. At ss the fine
+       margin is 0.02 ns.
      - ``timing`` bench prints the strobe delays, ``coarse_margin_ns``, ``cdac_margin_ns``
        and ``fine_margin_ns`` at 80 and 100 MS/s at every corner, with goals of 0.5 ns on the
        fine margin.
@@ -202,13 +203,18 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - W7
      - Coarse offset sigma 10 mV against a 4 mV budget.
      - serious
-     - Not done yet.
-     - ``signoff/pending`` row coarse_offset.
+     - Not mended. On the way, the comparator's first stage was found to empty before its
+       second stage was on at ss, so its decisions did not follow the input there; the units
+       are now 0.5 um by 0.5 um, with the same gate area (note on the coarse comparator race).
+     - ``cmp_coarse`` bench prints decision time, energy and ``sign_errors`` at +/-1 mV at
+       every corner (goal 0); ``signoff/pending`` row coarse_offset for the mismatch run.
    * - W8
      - The 4-bit trim covers 1.9 sigma at ss and its step doubles from ss to ff.
      - serious
      - Not done yet.
-     - ``signoff/pending`` rows trim_range_ss and trim_step_corners.
+     - ``cmp_fine`` bench prints the trim step at every corner (``fine_trim_step``: 1.40,
+       2.07 and 2.73 mV at ss, tt and ff); ``signoff/pending`` rows trim_range_ss and
+       trim_step_corners.
    * - W9
      - The delay fit counted wrong codes and settled at 960 ps.
      - minor
@@ -216,7 +222,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        phase's lag behind CLK, and fails at either end of that range.
      - ``tests/test_delay.tcl`` and ``tests/test_converter_post.tcl`` (gain error, one code
        off, delay out of range); ``sine`` prints ``delay_ps``, ``plate_delay_ps`` and
-       ``aperture_ps``.
+       ``aperture_ps``. At ss the best delay lies 160 ps below the centre, outside the range
+       (``signoff/pending`` row delay_fit_centre).
    * - W10
      - The whole converter is too slow, and rejected timepoints voided every ss run
        through d_cosim.

@@ -5,18 +5,83 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
-Design as it stands, 2026-12-21
--------------------------------
+Coarse tie and comparator repair, 2026-12-21
+--------------------------------------------
 
-The cells and the whole-converter decks are those of the full run with trap integration below,
-so its figures stand. Only the startup bench changed: it now loads VREFC with refload, as the
-converter does through the cold start. ``signoff sim signoff/estero.toml startup`` on the
-commit that made the change gave settle_ns 1330.4, 1826.9 and 1103.3 at tt, ss and ff
-(settle_ramp_ns 383.5, 1118.8 and -566.9, refgen_ua 73.6, 62.9 and 85.8). The note on the
-reference start-up under refload explains the figures.
+The design now carries the bootstrapped coarse tie (note on the coarse tie at ss) and comp_coarse
+with 0.5 um by 0.5 um first-stage units (note on the coarse comparator race); the supply ramp of
+the whole-converter decks has a breakpoint every 0.5 ns (benches/converter.inc). Every other
+cell is as in the full run with trap integration below. The runs are ``signoff sim
+signoff/estero.toml BENCH --corner C`` in one clone per run of commit e3b287c (cells) or of
+the commit after it (560324f), which adds only the supply-ramp breakpoints (sine at ff, ramp at tt and
+ff, wake, timing, calib). Up to 21 runs shared the 8 cores, so the wall times read high; the
+CPU times are the runs' user time. The 100 MS/s ramps at tt and ff and the first wake run at tt
+were stopped to free cores; wake at tt was run again on its own afterwards.
 
-The crossed corners were run with ``make crossed`` on the cells of commit 4693724, which had
-the bootstrapped coarse tie; their figures are in the page on crossed corners.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Figures (schematic)
+     - CPU per corner
+   * - sine
+     - tt, ss, ff
+     - code_error_max 1, no figure (delay fit, see below), 1; analog_mw 1.1755, 0.9837,
+       1.4283; track_gain 0.99431, 0.97043, 0.9965; delay_ps 129.1, none, 194.0
+     - 1,911, 1,889, 2,039 s
+   * - ramp
+     - tt, ss, ff
+     - code_error_max 1, 2, 1; cold_clocks 86, 128, 86; cold_wrong_valid 0, 1, 0
+     - 2,813 and 2,887 s at tt and ff (each with about 160 s of the stopped 100 MS/s
+       deck); 4,972 s for the two decks at ss
+   * - ramp at 100 MS/s
+     - ss
+     - no figure: no output events (PHF after CLK rises, see fine_margin_100)
+     - about 2,500 s (half of the 4,972 s of both ss decks)
+   * - wake
+     - tt, ss, ff
+     - wake_clocks 6, 6, 6; wake_wrong_valid 0, 0, 0; sleep_ua 0.062 at tt and 1.757 at ff;
+       vrefc_wake_v 0.93163, 0.88223, 0.92501
+     - 1,719, 1,806, 1,866 s
+   * - coarse
+     - tt, ss, ff
+     - err_max 10.13 mV at tt and 20.07 at ff at both common modes; at ss the deck stopped at
+       1.433 us with 'Timestep too small' on the band-gap's PNP (xrefgen.xq1), after the
+       0.675 V ramp, in which every comparator flipped once and in order
+     -
+   * - skew
+     - tt, ss, ff
+     - coarse_skew_ps 3.68, 8.02, 4.12; alpha 0.8039, 0.8192, 0.7852
+     -
+   * - timing
+     - ss
+     - phc 1.432, phd 2.84, phf 5.198, coarse 2.326, fine 6.223 ns; coarse_margin 0.508,
+       cdac_margin 0.141, fine_margin 0.02 ns; at 100 MS/s no figure (PHF after CLK rises)
+     -
+   * - calib
+     - ss
+     - cal_diff_max_uv 4.42, cal_cm_error_mv 12.43, first_code_error 0 (a first run timed out
+       at 30 minutes of wall time on the loaded machine)
+     -
+   * - cmp_coarse
+     - tt, ss, ff
+     - decision_ps 657.9, 996.7, 546.9; energy_fj 129.7, 92.1, 179.6; sign_errors 0, 0, 0;
+       cgate_sp_ff 10.22, 9.91, 10.60
+     -
+   * - cmp_fine
+     - tt, ss, ff
+     - step_mv 2.07, 1.40, 2.73; decision_ps 861.8, 1041.9, 661.3
+     -
+
+The sine deck at ss gives no code error because its delay fit finds the best delay at the
+lower end of its window (159 to 459 ps). A hand run of the same post script with a 450 ps span
+on that run's record gave code_error_max 1 at 149.3 ps; that figure is not a row's. At ss the
+ramp's one 2 LSB code (34 for 32 at +11.5 mV) makes it a wrong valid code at clock 126, so
+cold_clocks counts from after it; the first valid code comes 84 clocks after reset.
+
+The trim, cdac, loop, startup, vrefc_load, hold and ctrl_smoke benches were not rerun for this
+state, because they hold neither coarse_front nor comp_coarse; timing and calib ran at ss only.
 
 Run of the merged repairs, 2026-12-21
 -------------------------------------

@@ -70,36 +70,24 @@ Results
   the settled tie, so a ladder that follows alpha would take a step of 76.9 mV instead of
   75.5 mV. The coarse bench at tt meets its goal without that change.
 
-Still open at ss
+Next fault at ss
   With the tie settled, alpha at ss is 0.82 in the coarse bench, and the comparator side swings
-  by up to 165 mV about T2 (0.70 V). The coarse bench at ss then runs to its end, but its post
-  script finds no threshold for ten comparators at 0.675 V and seven at 0.725 V common mode:
+  by up to 165 mV about T2 (0.70 V). The coarse bench at ss then ran to its end, but its post
+  script found no threshold for ten comparators at 0.675 V and seven at 0.725 V common mode:
   comparators 1 to 5 read 1 at the most negative inputs, and comparators 12 to 15 read 0 at the
-  most positive ones, so the count of ones is off by up to five steps. The first stage of
-  comp_coarse sums the drain currents of four signal units and four reference units on each
-  side. At -40 C and 1.08 V the units have only about 0.15 V of overdrive at 0.70 V, so a side
-  whose signal gate falls to 0.53 V is cut off while the reference taps (0.55 to 0.85 V) are
-  not, and the square-law sums cross over on the wrong side. The ladder cannot be lifted much,
-  because its top tap is already 50 mV under VREFL (0.9 V). The comparators need a first stage
-  whose input range covers the full swing at ss, or a front end that takes the reference away
-  in the charge domain, so that each comparator decides near a zero crossing. The ss rows of
-  the whole converter stay open for this reason (rows coarse_front_ss and coarse_alpha_corners
-  in signoff/pending).
+  most positive ones. This note first put that down to too little overdrive in the comparators'
+  first stage. Saved nodes of one comparator showed another cause: its first stage emptied
+  before its second stage was on, so at ss its decisions did not follow the input. The note on
+  the coarse comparator race has the waveforms and the repair (0.5 um by 0.5 um units).
 
 Cost
   T2 now supplies the charge of the booster's bottom plate as well as the common-mode charge of
   the input sides. At the start of hold the T2 tap dips by about 120 mV (48 mV before) and is
   back within 30 mV of its settled value when PHC rises at ss.
 
-Not in the design
-  The tie was merged with the sleep repair and refgen's loaded park and run in the whole
-  converter (branch merged-repairs, see the run records). With the tie alone the sine deck met
-  its row at tt (code_error_max 1, analog_mw 1.1729), but the merged state stopped at tt under
-  trap, and at ff its ramp deck gave 2 LSB with 24 wrong valid codes in the cold start. Copies
-  with the tie and either of the other repairs also stopped at tt, once on the node inside the
-  clock buffer, as the coarse bench with the tie had at ss, and so did a copy with the other two
-  repairs and the previous tie. Until
-  those are traced to one change, and because the ss rows still miss with the tie for the
-  comparator reason above, the design keeps the previous tie and this cell is on branch
-  coarse-tie-boost.
-
+In the design
+  The merged repairs stopped the whole-converter decks at tt (see the run records), and the tie
+  was first kept out of the design for that reason. With the tie alone the sine deck met its row
+  at tt (code_error_max 1, analog_mw 1.1729). The tie is now in the design together with the
+  comparator repair, and the other two repairs of that merge stay on their branches; the run
+  records give the whole-converter figures of this state.

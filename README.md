@@ -28,45 +28,47 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
 names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the
-full run with trap integration for the whole-converter decks (the wake rows from a rerun of
-the wake deck with shorter first steps), and the earlier full run for the block benches whose
-cells and decks have not changed since, except the startup bench, whose run with refload is
-recorded under the design as it stands. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C)
-and ff (1.32 V, 85 C).
+run of the coarse tie and comparator repair for the whole-converter decks and the coarse, skew,
+single-comparator, timing and calibration benches, and the earlier full runs for the block
+benches whose cells and decks have not changed since (the startup bench's run with refload is
+recorded under the full run with trap integration). The corners are tt (1.2 V, 27 C), ss
+(1.08 V, -40 C) and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Sine near Nyquist, code error (sine) | 1 LSB | 1 | 10 | 1 | missed at ss |
-| Slow ramp, code error (ramp) | 1 LSB | 1 | 10 | 1 | missed at ss |
-| Cold start to first valid code (ramp) | 96 clocks | 86 | no figure | 86 | missed at ss |
-| Analog power, 80 MS/s (sine) | 1.2 mW | 1.167 | | | met |
-| Wake to first valid code (wake) | 8 clocks | 6 | no figure (deck stops) | 10 | missed at ss and ff |
-| Analog sleep current (wake) | 10 uA | 0.062 | | 1.745 | met at ff |
+| Sine near Nyquist, code error (sine) | 1 LSB | 1 | no figure (delay fit) | 1 | open at ss |
+| Slow ramp, code error (ramp) | 1 LSB | 1 | 2 | 1 | missed at ss |
+| Cold start to first valid code (ramp) | 96 clocks | 86 | 128 | 86 | missed at ss |
+| Analog power, 80 MS/s (sine) | 1.2 mW | 1.176 | | | met |
+| Wake to first valid code (wake) | 8 clocks | 6 | 6 | 6 | met |
+| Analog sleep current (wake) | 10 uA | 0.062 | | 1.757 | met at ff |
 | Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
 | Offset before trim, 16 samples (trim) | printed | 10.0 worst | | | |
 | Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 | met |
 | Reference settling with refload (startup) | 1000 ns | 1330 | 1827 | 1103 | missed |
-| Track gain of the plates against the source (sine) | printed | 0.9943 | 0.9740 | 0.9965 | |
-| Coarse sampling skew (skew) | 30 ps (project bound) | 8.6 | 160.1 | 7.4 | missed at ss |
+| Track gain of the plates against the source (sine) | printed | 0.9943 | 0.9704 | 0.9965 | |
+| Coarse sampling skew (skew) | 30 ps (project bound) | 3.7 | 8.0 | 4.1 | met |
 | VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.33 / 1.35 | 1.46 / 0.33 | 2.86 / 2.09 | missed at code 0, ff |
 | SNDR from the model, model agreement, logic, flow | | not built | | | open |
 
-The whole converter meets its code rows at tt, and at ff all but the wake row, where two codes
-after the wake are off by more than one code. At ss the coarse path fails: coarse_front's tie of
-its input sides to T2 has too little gate drive at 1.08 V and -40 C, so the coarse sample has
-settled only about 60 % when the coarse comparators strobe. That one fault accounts for the ss
-misses of the sine, ramp, cold-start and skew rows. The wake deck stops just after the wake at
-ss under trap integration, so it gives no figure there.
+The whole converter meets its code rows at tt and ff. At ss the slow ramp has one code 2 LSB
+off (34 for 32 at +11.5 mV) and 21 of its 63 judged codes one code off (15 low, mostly in the
+lower third, and 6 high). The cause is not traced; the fine decision ends only 0.02 ns before
+CLK rises at ss (W5 in `doc/design_review.rst`), and the plates track the source with a gain
+of 0.970 there. The 2 LSB code also counts as a wrong valid code, which moves the cold start to
+128 clocks, where the first valid code comes after 84. The
+sine deck at ss gives no code error, because the codes fit best at a delay outside the window
+of its delay fit (`signoff/pending` row delay_fit_centre).
 
-Three repairs were built and run together but are not in the design, because with all three the
-whole-converter decks stopped at tt under trap integration (`doc/runs.rst`, run of the merged
-repairs). A bootstrapped input tie in coarse_front settles the coarse sample at every corner and
-then shows the next fault at ss, where the outer coarse comparators run out of input range. The
-sleep repair holds the net current out of VREFC under 2.1 nA at every corner. A park of the VREFC
-buffer at its loaded gate voltage settles the reference in 432 to 878 ns with refload. Each is on
-its own branch with its note in `doc/failures/`. The reference settling row now carries refload
-on VREFC, as the converter does through the cold start, and misses at every corner. The block
-benches were also run at crossed corners outside CI (`doc/crossed-corners.rst`, `make crossed`).
+The coarse path now works at ss. Its input tie is bootstrapped, and the coarse comparator's
+first-stage units are 0.5 um by 0.5 um instead of 1 um by 0.25 um: with the wider units the
+first stage emptied before the second stage was on at ss, so the comparators' decisions did not
+follow the input there (`doc/failures/coarse-comparator-race.rst`). The sleep repair of VREFC and
+the park of the VREFC buffer at its loaded level are each on their own branch with their note in
+`doc/failures/`, because the merge of all repairs stopped the whole-converter decks at tt. The
+reference settling row carries refload on VREFC, as the converter does through the cold start,
+and misses at every corner. The block benches were also run at crossed corners outside CI
+(`doc/crossed-corners.rst`, `make crossed`), on earlier cells.
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
 
