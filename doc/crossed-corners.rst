@@ -357,3 +357,46 @@ by hand with more nodes saved, at the same corner and on the same commit.
   while the plates settle at 3.59 ns.
 - **Hold droop.** The droop is 9 to 10 mV at ff_hot_lowv and ff_wcs, like the 12.3 mV at ff,
   and is part of the hold_droop row that is already open.
+
+Single comparators on the present cells, 2026-12-21
+---------------------------------------------------
+
+``signoff sim -j 1 sweeps/crossed.toml cmp_coarse`` (and ``cmp_fine``) ran on commit b1a49e3, at a
+low priority while CI ran, with comp_coarse's 0.5 um by 0.5 um units. Each run's time-out is 30
+minutes of wall time, which the loaded machine made short.
+
+.. list-table:: cmp_coarse at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - decision_ps
+     - energy_fj
+     - sign_errors
+   * - ss_cold_highv
+     - 569.4
+     - 152.8
+     - 0
+   * - ss_bcs
+     - 996.9
+     - 92.1
+     - 0
+   * - ss_hot
+     - 1082.1
+     - 98.4
+     - 0
+   * - ff_cold_highv
+     - 419.7
+     - 168.2
+     - 0
+   * - ff_hot_lowv
+     - no figure (timed out at 30 minutes of wall time)
+     -
+     -
+   * - ff_wcs
+     - no figure (timed out at 30 minutes of wall time)
+     -
+     -
+
+The coarse comparator decides with the right sign at +/-1 mV at every crossing that finished;
+the slowest decision is at ss_hot.
+The cmp_fine runs at the crossings had not finished when this page was written.

@@ -85,9 +85,8 @@ node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the w
 Specifications
 --------------
 
-The figures are from the schematic, in the runs that ``doc/runs.rst`` records (the run of the
-coarse tie and comparator repair for the whole converter, the earlier full runs for unchanged
-block benches). The converter meets its code rows at tt and ff. At ss the slow ramp has one code
+The figures are from the schematic, in the CI run of the coarse tie and comparator repair that
+``doc/runs.rst`` records. The converter meets its code rows at tt and ff. At ss the slow ramp has one code
 2 LSB off and the sine deck's delay fit finds no delay in its window; ``signoff/pending`` gives
 each open row with its figure.
 
@@ -105,7 +104,7 @@ each open row with its figure.
      - 80 MS/s
    * - Analog supply power
      - tt, 1.2 V, 27 C, full-scale sine
-     - 1.176 mW (limit 1.2 mW)
+     - 1.175 mW (limit 1.2 mW)
    * - Analog sleep current
      - ff, 1.32 V, 85 C, 100 us sleep
      - 1.757 uA (limit 10 uA)

@@ -190,7 +190,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        and the chain after PHD already matches the CDAC settling time; an earlier PHC broke
        the coarse decision at tt, perhaps through the comparator race found since (note on
        the coarse comparator race); an earlier PHC has not been tried again. At ss the fine
-       margin is 0.02 ns.
+       margin is 0.02 ns; earlier PHD and PHF taps, tried in copies of the timing deck, reach
+       0.52 ns only with a cdac margin of 0.098 ns (note on the late fine strobe).
      - ``timing`` bench prints the strobe delays, ``coarse_margin_ns``, ``cdac_margin_ns``
        and ``fine_margin_ns`` at 80 and 100 MS/s at every corner, with goals of 0.5 ns on the
        fine margin.
@@ -207,7 +208,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        second stage was on at ss, so its decisions did not follow the input there; the units
        are now 0.5 um by 0.5 um, with the same gate area (note on the coarse comparator race).
      - ``cmp_coarse`` bench prints decision time, energy and ``sign_errors`` at +/-1 mV at
-       every corner (goal 0); ``signoff/pending`` row coarse_offset for the mismatch run.
+       every corner (goal 0). A 16-sample hand run of it at tt gave an offset sigma of
+       15.8 mV (``signoff/pending`` row coarse_offset).
    * - W8
      - The 4-bit trim covers 1.9 sigma at ss and its step doubles from ss to ff.
      - serious

@@ -5,6 +5,35 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+CI run of the coarse tie and comparator repair, 2026-12-21
+----------------------------------------------------------
+
+``.ci/run`` in a fresh clone of commit b1a49e3 with an empty HOME, on 8 cores that also ran, at
+a lower priority, the timing-deck copies of the note on the late fine strobe, the crossed runs
+of cmp_coarse and a 16-sample run of cmp_coarse. It took 6,334 s of wall time (43,048 s of user
+CPU time) and ended SIGNOFF OPEN, exit 0: every failed item is on ``signoff/pending``. Its figures
+(schematic) equal those of the runs in the next section wherever both ran, except analog_mw at
+tt, 1.1754 mW here against 1.1755 there (that sine run did not have the supply-ramp
+breakpoints), and add these:
+
+- timing: fine_margin_ns 1.209, 0.02, 1.816; coarse_margin_ns 0.455, 0.508, 0.546;
+  cdac_margin_ns 0.419, 0.141, 0.639 at tt, ss and ff;
+- calib: cal_diff_max_uv 7.65, 4.42, 4.31; first_code_error 0 at each corner;
+- cdac, loop, startup, vrefc_load, hold, trim and ctrl_smoke: the same figures as the full run
+  with trap integration below (vrefc_dip_k0_mv 2.3319, 1.4603, 2.8575; phase margin 53.69,
+  56.37, 53.34 deg; settle_ns 1330.36, 1826.9, 1103.31; trim offset after 2.5 mV worst of 16,
+  before 10 mV worst; hold_droop_mv -1.7611, -1.437, 12.3927; vrefc_load_mv 2.42985, 2.44482,
+  2.61257);
+- the ramp at 100 MS/s at ss gives no output events, and the coarse bench at ss stops at
+  1.433 us as in the next section.
+
+After the CI run, ``signoff sim signoff/estero.toml cmp_coarse --corner tt --samples 16`` on the
+same commit gave offset_mv 32.5, -19.5, 15.5, -18.5, -2.5, 9.5, 7.5, -8.5, 13.5, 12.5, 19.5,
+-4.5, -4.5, 30.5, -10.5 and 10.5 for samples 1 to 16: mean 5.2 mV, sigma 15.8 mV. The same run
+in a copy with the former comp_coarse (1 um by 0.25 um units) gave no figure for samples 1 to 3
+(each read the same along the whole +/-48 mV ramp) and 5.5 and 2.5 mV for samples 4 and 5; the rest of
+that run was not waited for.
+
 Coarse tie and comparator repair, 2026-12-21
 --------------------------------------------
 

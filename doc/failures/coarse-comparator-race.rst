@@ -18,7 +18,7 @@ What the waveforms show
   moved. When MHP and MHN let go of the outputs, the tail is not yet on, so the first stage's
   difference is gone before the latch starts; the decision then follows the second stage's own
   imbalance and the charge kicked in by the falling F nodes, which depend on the input size. At
-  tt the tail is on about 30 ps before the F nodes cross the NMOS threshold, which is why tt
+  tt the tail comes on while the F nodes are still crossing the NMOS threshold, which is why tt
   worked, with little margin. The first comparator note already met this at ss (the first stage
   emptied in 100 ps) and resized the F-node capacitors and the tail, which mended tt and ff only.
 

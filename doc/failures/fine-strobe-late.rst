@@ -27,3 +27,60 @@ Fix
   was. Meeting the 0.5 ns rule at 100 MS/s needs the budget's own numbers from the other cells:
   the input tie settled by 0.4 ns, coarse decisions within 1.0 ns and CDAC settling within
   1.5 ns, all at ss.
+
+Taps tried with the repaired coarse path (2026-12-21)
+  With the bootstrapped tie and the repaired coarse comparator, the timing deck at ss gives PHC
+  1.432, PHD 2.840 and PHF 5.198 ns, the slowest coarse decision at 2.326 ns, the CDAC settled at
+  5.057 ns and the last fine output at 6.223 ns: fine margin 0.02 ns. PHD and PHF were moved to
+  earlier taps of the same chain in hand copies of that deck (the timing post script run on each
+  record; a tap must keep the chain's parity, and PHC on D5 instead of D6 made a pulse, not a
+  strobe). None of these is in the design.
+
+  .. list-table:: Timing deck at ss, hand copies (schematic); margins in ns
+     :header-rows: 1
+
+     * - Taps (PHC, PHD, PHF), stages 19 and 20
+       - PHF ns
+       - coarse_margin
+       - cdac_margin
+       - fine_margin
+     * - 6, 12, 24 (the design)
+       - 5.198
+       - 0.508
+       - 0.141
+       - 0.020
+     * - 6, 10, 22
+       - 4.974
+       - 0.147
+       - 0.198
+       - 0.238
+     * - 6, 10, 20
+       - 4.622
+       - 0.146
+       - 0.076
+       - 0.622
+     * - 6, 10, 20, L 0.55 um
+       - 4.704
+       - 0.146
+       - 0.098
+       - 0.523
+     * - 6, 10, 20, L 0.57 um
+       - 4.739
+       - 0.146
+       - 0.102
+       - 0.485
+     * - 6, 10, 20, L 0.6 um
+       - 4.790
+       - 0.146
+       - 0.124
+       - 0.425
+
+  The fine decision takes 1.00 to 1.02 ns after PHF in every copy. The time at which the timing
+  deck reads the CDAC as settled moves with PHF: from L 0.55 to 0.57 um PHF came 35 ps later but
+  the cdac margin grew by only 4 ps, which suggests that at ss the plates still creep near the
+  0.1 LSB line when PHF rises. No copy met both the 0.1 ns cdac bound and the 0.5 ns fine bound
+  at ss; the nearest were L 0.55 um (0.098 and 0.523 ns) and L 0.57 um (0.102 and 0.485 ns). The
+  taps 6, 10, 20 with L 0.57 um gave fine margins of 1.603 and 2.188 ns and cdac margins of
+  0.352 and 0.568 ns at tt and ff. The CDAC's settling tail at ss, or the fine decision, must
+  get shorter before clkgen's taps can meet both bounds; the whole-converter decks have not run
+  with any of these taps.

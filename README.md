@@ -27,11 +27,9 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
-names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the
-run of the coarse tie and comparator repair for the whole-converter decks and the coarse, skew,
-single-comparator, timing and calibration benches, and the earlier full runs for the block
-benches whose cells and decks have not changed since (the startup bench's run with refload is
-recorded under the full run with trap integration). The corners are tt (1.2 V, 27 C), ss
+names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the CI
+run of the coarse tie and comparator repair, which ran every bench at every corner, and the
+hand runs of the same state before it. The corners are tt (1.2 V, 27 C), ss
 (1.08 V, -40 C) and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff | Status |
@@ -39,7 +37,7 @@ recorded under the full run with trap integration). The corners are tt (1.2 V, 2
 | Sine near Nyquist, code error (sine) | 1 LSB | 1 | no figure (delay fit) | 1 | open at ss |
 | Slow ramp, code error (ramp) | 1 LSB | 1 | 2 | 1 | missed at ss |
 | Cold start to first valid code (ramp) | 96 clocks | 86 | 128 | 86 | missed at ss |
-| Analog power, 80 MS/s (sine) | 1.2 mW | 1.176 | | | met |
+| Analog power, 80 MS/s (sine) | 1.2 mW | 1.175 | | | met |
 | Wake to first valid code (wake) | 8 clocks | 6 | 6 | 6 | met |
 | Analog sleep current (wake) | 10 uA | 0.062 | | 1.757 | met at ff |
 | Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
