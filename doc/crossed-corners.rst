@@ -399,4 +399,32 @@ minutes of wall time, which the loaded machine made short.
 
 The coarse comparator decides with the right sign at +/-1 mV at every crossing that finished;
 the slowest decision is at ss_hot.
-The cmp_fine runs at the crossings had not finished when this page was written.
+
+``cmp_fine`` ran after CI had finished, on the same commit. Its trim step stays between 1.40 mV
+(ss_bcs) and 2.73 mV (ff_wcs), the span of the locked corners; its slowest decision is at
+ss_hot.
+
+.. list-table:: cmp_fine at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - decision_ps
+     - step_mv
+   * - ss_cold_highv
+     - 747.5
+     - 1.80
+   * - ff_hot_lowv
+     - 844.8
+     - 2.20
+   * - ff_wcs
+     - 786.8
+     - 2.73
+   * - ss_bcs
+     - 1042.2
+     - 1.40
+   * - ss_hot
+     - 1209.8
+     - 1.80
+   * - ff_cold_highv
+     - not finished when this page was written
+     - 
