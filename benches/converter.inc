@@ -18,9 +18,8 @@
 .include $ROOT/spice/estero_adc.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Relax reltol and integrate with trap for the 3,300-transistor runs. Against gear at the
-* same reltol, trap takes 28 % fewer iterations a converting clock, and KLU 10 % less time each.
-.option reltol=1e-3 method=trap klu
+* Take the integration setting from its own file, which the convergence run replaces
+.include integration.inc
 
 * Raise the supplies from zero in 15 ns, so every run starts at power-up. A 5 ns ramp stalled
 * the solver at ss with 'Timestep too small'. The ramp is one straight line written with a
