@@ -65,5 +65,24 @@ crossed: all
 	    signoff sim -j 3 sweeps/crossed.toml $$bench || status=$$?; \
 	done; exit $$status
 
+# Convergence run, outside CI: a cut of the ss ramp deck (cold start and 24 ramp codes) under the
+# sign-off setting, gear and trap at reltol 1e-4 and gear at 1e-3, then their codes compared; and
+# the sine deck at tt with a second input frequency (10 cycles in 32 samples)
+CONVERGE_BENCHES := ramp_ci ramp_gear4 ramp_trap4 ramp_gear3
+
+.PHONY: converge
+
+converge: all
+	tclsh scripts/converge_decks.tcl $(BUILD)/converge 24
+	@status=0; \
+	for bench in $(CONVERGE_BENCHES); do \
+	    signoff sim sweeps/converge.toml $$bench --corner ss >$(BUILD)/converge/$$bench.log 2>&1 & \
+	done; \
+	signoff sim sweeps/converge.toml sine10 --corner tt >$(BUILD)/converge/sine10.log 2>&1 || status=$$?; \
+	wait; \
+	tail -n 3 $(BUILD)/converge/*.log; \
+	SIGNOFF_VDDD=1.08 tclsh scripts/converge_compare.tcl $(BUILD)/signoff || status=$$?; \
+	exit $$status
+
 clean:
 	rm -rf $(BUILD)

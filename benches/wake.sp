@@ -29,6 +29,8 @@ vinn vinn_source 0 pulse({0.70+swing/2} {0.70-swing/2} {awake*tclk+0.2n} 100p 10
 * Start with 10 ps steps. With the 50 ns ceiling that the sleep needs, a 100 ps start stalled
 * the ff run at 4 ns of the supply ramp with 'Timestep too small'.
 .control
+* Keep only the vectors of the record
+save clk valid dout5 dout4 dout3 dout2 dout1 dout0 vinp_source vinn_source i(vdda) rst_n sleep xadc.xcore.vrefc
 tran 10p $&tstop 0 50n uic
 rusage time
 wrdata wake.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(sleep) v(xadc.xcore.vrefc)
