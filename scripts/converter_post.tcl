@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] measure record.tcl]
 source [file join [file dirname [info script]] measure clocks.tcl]
 source [file join [file dirname [info script]] measure sleep.tcl]
+source [file join [file dirname [info script]] measure ramp.tcl]
 
-set delay_span 150e-12
 set failures 0
 
 # Print one figure
@@ -74,23 +74,32 @@ switch -- $bench {
         }]
 
         # Take the switch phase's lag behind the clock at the judged samples
-        set lagged [figures aperture_ps {
+        figures aperture_ps {
             set phase_falls [measure::crossings $times [dict get $record phase] $level fall]
             set aperture [measure::aperture_lag $samples $phase_falls]
             report aperture_ps %.1f [expr {$aperture * 1e12}]
-        }]
+        }
 
-        # Fit the code delay near the plates' less that lag and judge every sample there
-        figures {delay_ps code_error_max} {
-            if {!$plated || !$lagged} {
-                error "the plate delay or the aperture lag is missing"
+        # Read the sampling delay from the held plates and judge the codes there
+        figures {delay_samples delay_spread_ps delay_ps code_error_max} {
+            if {!$plated} {
+                error "the track gains are missing"
             }
-            set centre [expr {[dict get $plates delay] - $aperture}]
-            set fit [measure::delay_fit $samples $codes $vin $centre $delay_span]
-            puts [format "sine: codes fit equally well from %.1f to %.1f ps" \
-                      [expr {[dict get $fit low] * 1e12}] [expr {[dict get $fit high] * 1e12}]]
-            report delay_ps %.1f [expr {[dict get $fit delay] * 1e12}]
-            report code_error_max %d [dict get $fit code_error_max]
+            set plate_list [lmap name {a b} fit $fits {
+                list $name [measure::record_pairs $record plate_$name] [dict get $fit gain]
+            }]
+            set sampling [measure::sampling_delay $vin $plate_list $samples \
+                              [measure::crossings $times [dict get $record phase] $level fall] $edges]
+            puts [format "sine: sampling delays from %.1f to %.1f ps, plate a %.1f ps, plate b %.1f ps, median hold %.0f ps" \
+                      [expr {[dict get $sampling low] * 1e12}] [expr {[dict get $sampling high] * 1e12}] \
+                      [expr {[dict get $sampling plates a] * 1e12}] [expr {[dict get $sampling plates b] * 1e12}] \
+                      [expr {[dict get $sampling hold] * 1e12}]]
+            report delay_samples %d [dict get $sampling used]
+            report delay_spread_ps %.1f [expr {([dict get $sampling high] - [dict get $sampling low]) * 1e12}]
+            report delay_ps %.1f [expr {[dict get $sampling delay] * 1e12}]
+            set judged [measure::judge_codes $samples $codes $vin_times $vin_values [dict get $sampling delay]]
+            puts [format "sine: %d codes off at %.1f ps" [dict get $judged off] [expr {[dict get $judged delay] * 1e12}]]
+            report code_error_max %d [dict get $judged code_error_max]
         }
 
         # Average the analog supply power over the judged samples
@@ -99,10 +108,27 @@ switch -- $bench {
         }
     }
     ramp {
-        # Judge the ramp codes against the input at each sampling edge
+        # Find the ramp in the input and the valid conversions sampled on it
+        set found [figures {ramp_conversions codes_seen} {
+            set span [measure::ramp_span $vin]
+            set chosen [measure::ramp_conversions $conversions [dict get $span start] [dict get $span stop]]
+            set judged [dict get $chosen judged]
+            puts [format "ramp: input moves from %.1f mV at %.3f ns to %.1f mV at %.3f ns, %d conversions sampled on it" \
+                      [expr {[dict get $span low] * 1e3}] [expr {[dict get $span start] * 1e9}] \
+                      [expr {[dict get $span high] * 1e3}] [expr {[dict get $span stop] * 1e9}] [dict get $chosen sampled]]
+            report ramp_conversions %d [llength $judged]
+            report codes_seen %d [measure::codes_seen $judged]
+        }]
+
+        # Judge those codes against the input at each sampling edge
         figures code_error_max {
-            set chosen [measure::valid_conversions $conversions 64]
-            report code_error_max %d [measure::code_error_max [measure::sampled_codes $chosen $vin_times $vin_values]]
+            if {!$found} {
+                error "the ramp is not found"
+            }
+            if {[llength $judged] < 64} {
+                error "[llength $judged] valid conversions on the ramp, 64 needed"
+            }
+            report code_error_max %d [measure::code_error_max [measure::sampled_codes $judged $vin_times $vin_values]]
         }
 
         # Count the clocks from reset release

@@ -57,12 +57,6 @@ proc shifted {codes changes} {
     return $codes
 }
 
-# Fit a sine's codes around a centre delay
-proc fit {sine codes center} {
-    lassign $sine - - count
-    return [measure::delay_fit [instants $count] $codes [sine_waveform $sine] $center]
-}
-
 # Return the largest code error at a known delay
 proc error_at {sine codes delay} {
     lassign $sine - - count
@@ -74,92 +68,83 @@ proc error_at {sine codes delay} {
     return [measure::code_error_max $records]
 }
 
-puts "test_delay: known delays, centre below and above"
-foreach {delay center} {350e-12 290e-12  350e-12 410e-12  210e-12 150e-12  120e-12 240e-12} {
-    set label "[format %.0f [expr {$delay * 1e12}]] ps around [format %.0f [expr {$center * 1e12}]] ps"
-    set result [attempt {fit $dense_sine [sine_codes $dense_sine $delay] $center}]
-    check_near [attempt {dict get $result delay}] $delay 5.5e-12 "$label: delay within one step"
+# Judge a sine's codes around a delay
+proc judge {sine codes delay {span 15e-12}} {
+    lassign $sine - - count
+    lassign [measure::waveform_lists [sine_waveform $sine]] times values
+    return [measure::judge_codes [instants $count] $codes $times $values $delay $span]
+}
+
+# Return the smallest largest code error within span of a delay, in 1 ps steps
+proc least_error {sine codes delay span} {
+    set least Inf
+    for {set n [expr {-int(round($span / 1e-12))}]} {$n * 1e-12 <= $span + 1e-15} {incr n} {
+        set least [expr {min($least, [error_at $sine $codes [expr {$delay + $n * 1e-12}]])}]
+    }
+    return $least
+}
+
+puts "test_delay: codes judged at a known delay"
+foreach {sine delay} [list $bench_sine 350e-12 $dense_sine 350e-12 $bench_sine 120e-12 $dense_sine 210e-12] {
+    set label "[lindex $sine 2] samples at [format %.0f [expr {$delay * 1e12}]] ps"
+    set result [attempt {judge $sine [sine_codes $sine $delay] $delay}]
     check [expr {[attempt {dict get $result code_error_max}] == 0}] "$label: no code error"
+    check_near [attempt {dict get $result delay}] $delay 1e-15 "$label: judged at the delay itself"
+    check [expr {[attempt {dict get $result off}] == 0}] "$label: no code off"
 }
 
-# With the bench's 32 samples, a span of delays leaves every code right, and
-# the fit must hold the true delay inside it and take its end nearest the centre.
-foreach {delay center} {350e-12 290e-12  350e-12 410e-12  210e-12 150e-12  210e-12 270e-12} {
-    set label "32 samples, [format %.0f [expr {$delay * 1e12}]] ps around [format %.0f [expr {$center * 1e12}]] ps"
-    set result [attempt {fit $bench_sine [sine_codes $bench_sine $delay] $center}]
-    set low [attempt {dict get $result low}]
-    set high [attempt {dict get $result high}]
-    check [expr {[attempt {expr {$low <= $delay + 1e-15 && $high >= $delay - 1e-15}}] == 1}] \
-        "$label: tied span [attempt {format {%.0f to %.0f ps} [expr {$low * 1e12}] [expr {$high * 1e12}]}] holds the delay"
-    set nearest [expr {$center < $delay ? $low : $high}]
-    check_near [attempt {dict get $result delay}] $nearest 1e-15 "$label: end of the span nearest the centre"
-    check [expr {[attempt {dict get $result code_error_max}] == 0}] "$label: no code error"
-}
-
-puts "test_delay: 1 % gain error"
-# A gain error moves codes where the sine is flat, which a delay cannot undo, so
-# the fit must stay within four steps and keep the error it finds at the true delay.
-foreach {gain delay center} {1.01 350e-12 290e-12  1.01 350e-12 410e-12  0.99 280e-12 220e-12  0.99 420e-12 480e-12} {
-    set label "gain $gain, [format %.0f [expr {$delay * 1e12}]] ps around [format %.0f [expr {$center * 1e12}]] ps"
-    set codes [sine_codes $dense_sine $delay $gain]
-    set honest [error_at $dense_sine $codes $delay]
-    set result [attempt {fit $dense_sine $codes $center}]
-    check_near [attempt {dict get $result delay}] $delay 20.5e-12 "$label: delay within four steps"
-    check [expr {$honest > 0 && [attempt {dict get $result code_error_max}] == $honest}] \
-        "$label: code error [attempt {dict get $result code_error_max}] as at the true delay, $honest"
-}
-
-puts "test_delay: a converter one code off on a few samples"
-foreach {label changes} {
-    "three samples" {5 1 17 -1 25 1}
-    "four samples of the dense sine" {5 1 40 -1 77 1 100 -1}
-} {
-    set sine [expr {[string match *dense* $label] ? $dense_sine : $bench_sine}]
-    set codes [shifted [sine_codes $sine 350e-12] $changes]
-    set result [attempt {fit $sine $codes 290e-12}]
-    check_near [attempt {dict get $result delay}] 350e-12 5.5e-12 "$label: delay stays within one step"
-    check [expr {[attempt {dict get $result code_error_max}] == 1}] "$label: largest error 1"
-    check [expr {[attempt {dict get $result samples_off}] == [llength $changes] / 2}] "$label: [expr {[llength $changes] / 2}] samples off"
-}
-
-puts "test_delay: code errors of unequal size in both orders"
+puts "test_delay: codes judged away from their delay"
 set codes [sine_codes $dense_sine 350e-12]
-foreach {label changes} {"+1 then -2" {10 1 70 -2} "-2 then +1" {10 -2 70 1}} {
-    set result [attempt {fit $dense_sine [shifted $codes $changes] 300e-12}]
-    check_near [attempt {dict get $result delay}] 350e-12 5.5e-12 "$label: fitted delay"
-    check [expr {[attempt {dict get $result code_error_max}] == 2}] "$label: largest error 2"
-    check [expr {[attempt {dict get $result samples_off}] == 2}] "$label: two samples off"
+set result [attempt {judge $dense_sine $codes 360e-12}]
+check [expr {[attempt {dict get $result code_error_max}] == 0}] "10 ps off, within 15 ps: no code error"
+set expected [least_error $dense_sine $codes 400e-12 15e-12]
+check [expr {$expected > 0}] "50 ps off, the dense sine's codes are $expected off at best within 15 ps"
+set result [attempt {judge $dense_sine $codes 400e-12}]
+check [expr {[attempt {dict get $result code_error_max}] == $expected}] "50 ps off reads code_error_max $expected"
+check [expr {[attempt {dict get $result delay}] >= 385e-12 - 1e-15}] "judged no more than 15 ps from 400 ps: [attempt {dict get $result delay}]"
+set result [attempt {judge $dense_sine $codes 400e-12 0}]
+check [expr {[attempt {dict get $result code_error_max}] == [error_at $dense_sine $codes 400e-12]}] "a span of zero judges at the delay alone"
+set result [attempt {judge $dense_sine $codes 300e-12}]
+check [expr {[attempt {dict get $result code_error_max}] == [least_error $dense_sine $codes 300e-12 15e-12]}] "50 ps early reads the least error within 15 ps too"
+
+puts "test_delay: a converter one code off"
+foreach {label sine changes worst off} [list \
+    "one sample near a zero crossing, up" $bench_sine {15 1} 1 1 \
+    "one sample near a zero crossing, down" $bench_sine {15 -1} 1 1 \
+    "+1 then -2" $dense_sine {10 1 70 -2} 2 2 \
+    "-2 then +1" $dense_sine {10 -2 70 1} 2 2] {
+    set result [attempt {judge $sine [shifted [sine_codes $sine 350e-12] $changes] 350e-12}]
+    check [expr {[attempt {dict get $result code_error_max}] == $worst}] "$label: largest error $worst"
+    check [expr {[attempt {dict get $result off}] == $off}] "$label: $off samples off"
 }
 
-puts "test_delay: delays outside the range"
-check_error {fit $bench_sine [sine_codes $bench_sine 600e-12] 300e-12} "600 ps around 300 +/- 150 ps"
-check_error {fit $bench_sine [sine_codes $bench_sine 50e-12] 300e-12} "50 ps around 300 +/- 150 ps"
-check_error {fit $dense_sine [sine_codes $dense_sine 960e-12] 210e-12} "960 ps around 210 +/- 150 ps"
+puts "test_delay: 3 % gain error"
+set codes [sine_codes $bench_sine 350e-12 1.03]
+set expected [least_error $bench_sine $codes 350e-12 15e-12]
+check [expr {$expected == 1 && [error_at $bench_sine $codes 350e-12] == 1}] "the gain moves codes by 1 at the delay and within 15 ps of it"
+check [expr {[attempt {dict get [judge $bench_sine $codes 350e-12] code_error_max}] == 1}] "gain error reads code_error_max 1"
 
-puts "test_delay: missing and garbled input"
+puts "test_delay: judging refuses"
 set instants [instants 32]
 set codes [sine_codes $bench_sine 350e-12]
-set waveform [sine_waveform $bench_sine]
-check_error {measure::delay_fit {} {} $waveform 300e-12} "no samples"
-check_error {measure::delay_fit $instants [lrange $codes 1 end] $waveform 300e-12} "one code missing"
-check_error {measure::delay_fit $instants [lreplace $codes 5 5 x] $waveform 300e-12} "code that is not a number"
-check_error {measure::delay_fit $instants [lreplace $codes 5 5 64] $waveform 300e-12} "code of 64"
-check_error {measure::delay_fit $instants $codes [lrange $waveform 1400 end] 300e-12} "waveform that starts too late"
-check_error {measure::delay_fit [lreverse $instants] [lreverse $codes] $waveform 300e-12} "sample instants that fall"
-check_error {measure::delay_fit $instants $codes [lreverse $waveform] 300e-12} "waveform with falling times"
-check_error {measure::delay_fit $instants $codes {{0 0.1}} 300e-12} "waveform of one point"
-check_error {measure::delay_fit $instants $codes $waveform {}} "no centre delay"
-check_error {measure::delay_fit $instants $codes $waveform NaN} "centre delay NaN"
-check_error {measure::delay_fit $instants $codes $waveform 300e-12 150e-12 0} "delay step of zero"
-check_error {measure::delay_fit $instants $codes $waveform 300e-12 2e-12} "span shorter than a step"
+lassign [measure::waveform_lists [sine_waveform $bench_sine]] times values
+check_error {measure::judge_codes {} {} $times $values 350e-12} "no samples"
+check_error {measure::judge_codes $instants [lrange $codes 1 end] $times $values 350e-12} "one code missing"
+check_error {measure::judge_codes $instants [lreplace $codes 5 5 x] $times $values 350e-12} "code that is not a number"
+check_error {measure::judge_codes $instants [lreplace $codes 5 5 64] $times $values 350e-12} "code of 64"
+check_error {measure::judge_codes $instants $codes [lrange $times 1400 end] [lrange $values 1400 end] 350e-12} "input that starts too late"
+check_error {measure::judge_codes $instants $codes $times $values {}} "no delay"
+check_error {measure::judge_codes $instants $codes $times $values NaN} "delay NaN"
+check_error {measure::judge_codes $instants $codes $times $values 350e-12 15e-12 0} "delay step of zero"
+check_error {measure::judge_codes [lreplace $instants 3 3 abc] $codes $times $values 350e-12} "sample instant that is not a number"
 
 # Clock, input and plates on an uneven time grid
 #
 # CLK is high for the first half of each period. In track the plate settles
 # from its last hold level with a 200 ps time constant onto gain times the
 # input a delay earlier. In hold it keeps its sample and steps by 100 mV a
-# quarter period in, as the CDAC's bottom plates do.
-proc plate_record {delay gain {clocks 24}} {
+# hold time after CLK falls, as the top plates do when the CDAC units switch.
+proc plate_record {delay gain {clocks 24} {hold 600e-12}} {
     global period pi
     set frequency 37.5e6
     set amplitude 0.396
@@ -182,7 +167,7 @@ proc plate_record {delay gain {clocks 24}} {
             set value [expr {$track + ($held - $track) * exp(-$phase / 200e-12)}]
         } else {
             set held [expr {$gain * $amplitude * sin(2 * $pi * $frequency * ($start + $period / 2 - $delay))}]
-            set value [expr {$phase < 0.75 * $period ? $held : $held - 0.1}]
+            set value [expr {$phase < $period / 2 + $hold ? $held : $held - 0.1}]
         }
         lappend vin [list $time [expr {$amplitude * sin(2 * $pi * $frequency * $time)}]]
         lappend plate [list $time $value]
@@ -238,6 +223,75 @@ foreach {first second delay gain} {
 check_error {measure::plate_summary {}} "no fits"
 check_error {measure::plate_summary {{delay 1e-10}}} "fit without a gain"
 check_error {measure::plate_summary {{delay 1e-10 gain x}}} "gain that is not a number"
+
+puts "test_delay: held plate values"
+set delay 210e-12
+set gain 0.989
+set omega [expr {2 * $pi * 37.5e6}]
+lassign [plate_record $delay $gain] vin plate rises falls
+set phase_falls [lmap fall $falls {expr {$fall + 80e-12}}]
+set holds [attempt {measure::held_values $plate $falls $phase_falls $rises}]
+check [expr {[llength $holds] == [llength $falls]}] "one hold for each of [llength $falls] edges"
+foreach index {0 7 13} {
+    set fall [lindex $falls $index]
+    lassign [lindex $holds $index] open close held
+    check_near $open [expr {$fall + 80e-12}] 1e-15 "edge $index: hold opens where PHS falls"
+    check_near $close [expr {$fall + 600e-12}] 61e-12 "edge $index: hold closes at the step 600 ps after the edge"
+    check_near $held [expr {$gain * 0.396 * sin($omega * ($fall - $delay))}] 1e-9 "edge $index: held value"
+}
+check_error {measure::held_values $plate $falls [lmap fall $falls {expr {$fall + 2.5e-9}}] $rises} "PHS 2.5 ns after the edge"
+check_error {measure::held_values $plate $falls {} $rises} "PHS that never falls"
+check_error {measure::held_values $plate {} $phase_falls $rises} "no sampling edges"
+check_error {measure::held_values $plate [lreplace $falls 2 2 x] $phase_falls $rises} "sampling edge that is not a number"
+check_error {measure::held_values [lreplace $plate 300 300 {x 0.1}] $falls $phase_falls $rises} "garbled plate"
+lassign [plate_record $delay $gain 24 4e-9] - late
+check_error {measure::held_values $late $falls $phase_falls $rises} "plate that steps only 4 ns after the edge, past half way to the track"
+check_error {measure::held_values [lmap point $vin {list [lindex $point 0] [expr {$gain * [lindex $point 1]}]}] $falls $phase_falls $rises} \
+    "plate that tracks the input through the hold"
+
+puts "test_delay: instant where the input reaches a level"
+lassign [measure::waveform_lists [sine_waveform $bench_sine]] times values
+set center [expr {20e-9 + 15.5 * $period}]
+set level [expr {0.396 * sin($omega * ($center - 350e-12))}]
+check_near [attempt {measure::level_instant $times $values $level $center 1e-9}] [expr {$center - 350e-12}] 0.1e-12 "instant 350 ps before a centre near a crossing"
+check_near [attempt {measure::level_instant $times $values [expr {$level + 0.01}] $center 1e-9}] \
+    [expr {$center - 350e-12 + 0.01 / (0.396 * $omega * cos($omega * ($center - 350e-12)))}] 1e-12 "10 mV higher on a rising input comes later"
+set peak [expr {0.25 / 37.5e6}]
+set level [expr {0.396 * cos($omega * 1e-9)}]
+check_near [attempt {measure::level_instant $times $values $level [expr {$peak - 0.4e-9}] 2e-9}] [expr {$peak - 1e-9}] 1e-12 "nearest of two crossings, centre before the peak"
+check_near [attempt {measure::level_instant $times $values $level [expr {$peak + 0.4e-9}] 2e-9}] [expr {$peak + 1e-9}] 1e-12 "nearest of two crossings, centre after the peak"
+check_error {measure::level_instant $times $values 0.5 $center 1e-9} "level above the sine"
+check_error {measure::level_instant $times $values 0.0 0.5e-9 1e-9} "window before the record"
+
+puts "test_delay: sampling delay from two plates, in both orders"
+lassign [plate_record 210e-12 0.989] vin plate_a rises falls
+lassign [plate_record 250e-12 1.012] - plate_b
+set slopes [lmap fall $falls {expr {abs(cos($omega * $fall))}}]
+set steep 0
+foreach slope $slopes {
+    if {$slope >= 0.5 * [tcl::mathfunc::max {*}$slopes]} {
+        incr steep
+    }
+}
+foreach plates [list [list [list a $plate_a 0.989] [list b $plate_b 1.012]] [list [list b $plate_b 1.012] [list a $plate_a 0.989]]] {
+    set label "plate [lindex $plates 0 0] first"
+    set result [attempt {measure::sampling_delay $vin $plates $falls $phase_falls $rises}]
+    check_near [attempt {dict get $result delay}] 230e-12 0.5e-12 "$label: delay 230 ps, the mean of 210 and 250 ps"
+    check_near [attempt {dict get $result plates a}] 210e-12 0.5e-12 "$label: plate a 210 ps"
+    check_near [attempt {dict get $result plates b}] 250e-12 0.5e-12 "$label: plate b 250 ps"
+    check_near [attempt {expr {[dict get $result high] - [dict get $result low]}}] 0 0.5e-12 "$label: no spread"
+    check [expr {[attempt {dict get $result used}] == $steep}] "$label: $steep of [llength $falls] edges steep enough"
+    check_near [attempt {dict get $result hold}] 520e-12 61e-12 "$label: median hold from PHS to the step"
+}
+set plates [list [list a $plate_a 0.989]]
+check_near [attempt {dict get [measure::sampling_delay $vin $plates $falls $phase_falls $rises] delay}] 210e-12 0.5e-12 "plate a alone"
+check_error {measure::sampling_delay $vin $plates $falls $phase_falls $rises 0.5 30} "fewer steep edges than needed"
+check_error {measure::sampling_delay [lmap point $vin {list [lindex $point 0] 0.0}] $plates $falls $phase_falls $rises} "input that never moves"
+check_error {measure::sampling_delay $vin {} $falls $phase_falls $rises} "no plates"
+check_error {measure::sampling_delay $vin [list [list a $plate_a 0]] $falls $phase_falls $rises} "track gain of zero"
+check_error {measure::sampling_delay $vin [list [list a $plate_a x]] $falls $phase_falls $rises} "track gain that is not a number"
+check_error {measure::sampling_delay $vin [list [list a $plate_a]] $falls $phase_falls $rises} "plate without its gain"
+check_error {measure::sampling_delay $vin $plates $falls {} $rises} "PHS that never falls"
 
 # Aperture lag of the switch phase behind the clock
 puts "aperture lag"

@@ -1,4 +1,4 @@
-# Track-path delay fits
+# Track-path delays and the sampling instant
 
 source [file join [file dirname [info script]] codes.tcl]
 
@@ -92,110 +92,6 @@ proc measure::resample {times values instants} {
         lappend found [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ([lindex $times $high] - $t0)}]
     }
     return $found
-}
-
-# Return how far an input lies outside a code's bin, in codes
-proc measure::bin_distance {vin code} {
-    variable lsb
-    variable bits
-    set position [expr {$vin / $lsb + (1 << ($bits - 1))}]
-    set top [expr {(1 << $bits) - 1}]
-    set below [expr {$code == 0 ? 0.0 : max(0.0, $code - $position)}]
-    set above [expr {$code == $top ? 0.0 : max(0.0, $position - $code - 1)}]
-    return [expr {$below + $above}]
-}
-
-# Fit the delay between the input and the codes, within span of a centre delay
-#
-# Each delay on the grid is scored by its largest code error, then by the
-# summed code error, then by how far the inputs lie outside their codes' bins
-# in sum, which splits ties between whole codes. The delay nearest the centre
-# wins among those left tied. A best score that reaches either end of the
-# grid is an error, because the true delay may then lie outside it. Returns a
-# dict with the delay, its largest and summed code errors, the samples off and
-# the lowest and highest tied delays.
-proc measure::delay_fit {sample_times codes waveform center {span 150e-12} {step 5e-12}} {
-    if {[llength $sample_times] == 0} {
-        error "no samples to fit"
-    }
-    if {[llength $sample_times] != [llength $codes]} {
-        error "[llength $sample_times] sample instants but [llength $codes] codes"
-    }
-    set center [number $center "centre delay"]
-    set span [number $span "delay span"]
-    set step [number $step "delay step"]
-    if {$step <= 0 || $span < $step} {
-        error "a span of $span s in steps of $step s holds no delay on either side"
-    }
-    lassign [waveform_lists $waveform] times values
-
-    # Check the samples once
-    set checked_times {}
-    set checked_codes {}
-    set last -Inf
-    foreach time $sample_times code $codes {
-        set time [number $time "sample instant"]
-        if {$time <= $last} {
-            error "sample instants must rise, $time follows $last"
-        }
-        set last $time
-        lappend checked_times $time
-        lappend checked_codes [code_value $code]
-    }
-
-    # Score every delay on the grid
-    set count [expr {int(round($span / $step))}]
-    set scores {}
-    for {set n -$count} {$n <= $count} {incr n} {
-        set delay [expr {$center + $n * $step}]
-        set worst 0
-        set total 0
-        set distance 0.0
-        set off 0
-        set inputs [resample $times $values [lmap time $checked_times {expr {$time - $delay}}]]
-        foreach vin $inputs code $checked_codes {
-            set error [expr {abs($code - [ideal_code $vin])}]
-            set worst [expr {max($worst, $error)}]
-            incr total $error
-            set distance [expr {$distance + [bin_distance $vin $code]}]
-            if {$error > 0} {
-                incr off
-            }
-        }
-        lappend scores [list $n $worst $total $distance $off]
-    }
-
-    # Keep the delays with the best score
-    set ranked [lsort -integer -index 1 [lsort -integer -index 2 [lsort -real -index 3 $scores]]]
-    lassign [lindex $ranked 0] - best_worst best_total best_distance
-    set tied {}
-    foreach score $scores {
-        lassign $score n worst total distance
-        if {$worst == $best_worst && $total == $best_total && $distance == $best_distance} {
-            lappend tied $n
-        }
-    }
-    set low [expr {$center + [lindex $tied 0] * $step}]
-    set high [expr {$center + [lindex $tied end] * $step}]
-    if {[lindex $tied 0] == -$count || [lindex $tied end] == $count} {
-        set where [format %.0f [expr {$low * 1e12}]]
-        if {$high > $low} {
-            append where [format " to %.0f" [expr {$high * 1e12}]]
-        }
-        error [format "codes fit best at %s ps, at an end of %.0f +/- %.0f ps, so the delay may lie outside it" \
-                   $where [expr {$center * 1e12}] [expr {$span * 1e12}]]
-    }
-
-    # Take the tied delay nearest the centre, the earlier one on a draw
-    set chosen [lindex $tied 0]
-    foreach n $tied {
-        if {abs($n) < abs($chosen)} {
-            set chosen $n
-        }
-    }
-    set off [lindex $scores [expr {$chosen + $count}] 4]
-    return [dict create delay [expr {$center + $chosen * $step}] code_error_max $best_worst \
-                error_sum $best_total samples_off $off low $low high $high]
 }
 
 # Return the track windows, the second half of the track phase before each sampling edge
@@ -380,4 +276,252 @@ proc measure::aperture_lag {clock_falls phase_falls {longest 2e-9}} {
     }
     set lags [lsort -real $lags]
     return [lindex $lags [expr {[llength $lags] / 2}]]
+}
+
+# Read a plate's held value after the switch opens at each sampling edge
+#
+# The hold starts where PHS falls, no later than longest after the edge, and
+# ends where the plate has moved by move from its value there, which PHD
+# causes when the CDAC units switch. The move must come in the first half of
+# the time to the next rising CLK edge, so that the track starting again is
+# never taken for it. The value is read half way through the hold, and the
+# middle half of the hold must stay within flat, because a plate that still
+# moves there has no held value to read. Returns {open close held} for each
+# edge.
+proc measure::held_values {plate_waveform clock_falls phase_falls clock_rises {move 0.0125} {flat 0.003125} {longest 2e-9}} {
+    lassign [waveform_lists $plate_waveform] times values
+    if {[llength $clock_falls] == 0} {
+        error "no sampling edges"
+    }
+    set found {}
+    foreach edge $clock_falls {
+        set edge [number $edge "sampling edge"]
+
+        # Find the switch opening and the next track
+        set open {}
+        foreach fall $phase_falls {
+            if {[number $fall "PHS fall"] >= $edge} {
+                if {$fall - $edge <= $longest} {
+                    set open $fall
+                }
+                break
+            }
+        }
+        if {$open eq {}} {
+            error [format "PHS does not fall within %.1f ns after the sampling edge at %.3f ns" \
+                       [expr {$longest * 1e9}] [expr {$edge * 1e9}]]
+        }
+        set bound [lindex $times end]
+        foreach rise $clock_rises {
+            if {[number $rise "CLK rise"] > $edge} {
+                set bound [expr {min($bound, ($edge + $rise) / 2.0)}]
+                break
+            }
+        }
+        if {$open >= $bound} {
+            error [format "the plate record ends at %.3f ns, before the hold at %.3f ns" \
+                       [expr {[lindex $times end] * 1e9}] [expr {$open * 1e9}]]
+        }
+
+        # Find where the plate moves off its value at the opening
+        set start [waveform_at $times $values $open]
+        set previous_time $open
+        set previous_value $start
+        set close {}
+        for {set index [expr {[lsearch -real -bisect $times $open] + 1}]} {$index < [llength $times]} {incr index} {
+            set time [lindex $times $index]
+            if {$time > $bound} {
+                break
+            }
+            set value [lindex $values $index]
+            if {abs($value - $start) >= $move} {
+                set level [expr {$start + ($value > $start ? $move : -$move)}]
+                set close [expr {$previous_time + ($level - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
+                break
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+        if {$close eq {}} {
+            error [format "the plate holds from %.3f ns to half way to the next track without moving by %.1f mV" \
+                       [expr {$open * 1e9}] [expr {$move * 1e3}]]
+        }
+
+        # Read the middle of the hold and check that it stays flat there
+        set length [expr {$close - $open}]
+        set from [expr {$open + $length / 4}]
+        set to [expr {$open + 3 * $length / 4}]
+        set held [waveform_at $times $values [expr {$open + $length / 2}]]
+        set lowest [expr {min([waveform_at $times $values $from], [waveform_at $times $values $to])}]
+        set highest [expr {max([waveform_at $times $values $from], [waveform_at $times $values $to])}]
+        for {set index [expr {[lsearch -real -bisect $times $from] + 1}]} {$index < [llength $times]} {incr index} {
+            if {[lindex $times $index] >= $to} {
+                break
+            }
+            set lowest [expr {min($lowest, [lindex $values $index])}]
+            set highest [expr {max($highest, [lindex $values $index])}]
+        }
+        if {$highest - $lowest > $flat} {
+            error [format "the plate moves by %.2f mV in the middle of its hold from %.3f to %.3f ns" \
+                       [expr {($highest - $lowest) * 1e3}] [expr {$open * 1e9}] [expr {$close * 1e9}]]
+        }
+        lappend found [list $open $close $held]
+    }
+    return $found
+}
+
+# Find the instant within window of a centre at which the input reaches a level
+#
+# Returns the crossing nearest the centre.
+proc measure::level_instant {times values level center window} {
+    set from [expr {$center - $window}]
+    set to [expr {$center + $window}]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error [format "the input record does not cover %.3f ns +/- %.1f ns" [expr {$center * 1e9}] [expr {$window * 1e9}]]
+    }
+    set instant {}
+    set previous_time $from
+    set previous_value [waveform_at $times $values $from]
+    for {set index [expr {[lsearch -real -bisect $times $from] + 1}]} {$index <= [llength $times]} {incr index} {
+        set time [lindex $times $index]
+        if {$index == [llength $times] || $time >= $to} {
+            set time $to
+            set value [waveform_at $times $values $to]
+        } else {
+            set value [lindex $values $index]
+        }
+        if {$value != $previous_value && ($previous_value - $level) * ($value - $level) <= 0} {
+            set crossing [expr {$previous_time + ($level - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
+            if {$instant eq {} || abs($crossing - $center) < abs($instant - $center)} {
+                set instant $crossing
+            }
+        }
+        if {$time >= $to} {
+            break
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$instant eq {}} {
+        error [format "the input does not reach %.2f mV within %.1f ns of %.3f ns" \
+                   [expr {$level * 1e3}] [expr {$window * 1e9}] [expr {$center * 1e9}]]
+    }
+    return $instant
+}
+
+# Find the sampling delay from the plates' held values
+#
+# Only the sampling edges where the input moves at least steep times as fast
+# as at the fastest edge are used, so that the instant is well defined. At
+# each of them, each plate's held value divided by its track gain is met by
+# the input within window of the edge, and the edge takes the mean of its
+# plates' delays. The delay is counted positive when the instant comes before
+# the edge, as the plate delay less the aperture lag is. The mean over the
+# edges is taken because a held offset moves the delays of rising and falling
+# inputs in opposite directions. Plates are given as {name waveform gain}.
+# Returns a dict with delay, used, low and high (the earliest and latest
+# edge), hold (the median hold) and plates (each plate's mean delay by name).
+proc measure::sampling_delay {vin_waveform plates clock_falls phase_falls clock_rises {steep 0.5} {fewest 8} {window 1e-9}} {
+    lassign [waveform_lists $vin_waveform] times values
+    if {[llength $plates] == 0} {
+        error "no plates"
+    }
+    if {[llength $clock_falls] == 0} {
+        error "no sampling edges"
+    }
+
+    # Keep the edges where the input moves fast enough
+    set slopes {}
+    foreach edge $clock_falls {
+        set edge [number $edge "sampling edge"]
+        set before [waveform_at $times $values [expr {$edge - 50e-12}]]
+        set after [waveform_at $times $values [expr {$edge + 50e-12}]]
+        lappend slopes [expr {abs($after - $before) / 100e-12}]
+    }
+    set fastest [tcl::mathfunc::max {*}$slopes]
+    if {$fastest == 0} {
+        error "the input does not move at any sampling edge"
+    }
+    set edges {}
+    foreach edge $clock_falls slope $slopes {
+        if {$slope >= $steep * $fastest} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $fewest} {
+        error "the input moves fast enough at only [llength $edges] sampling edges, $fewest needed"
+    }
+
+    # Meet each plate's held value with the input
+    set lags [lrepeat [llength $edges] 0.0]
+    set holds {}
+    set means {}
+    foreach plate $plates {
+        if {[llength $plate] != 3} {
+            error "plate '[string range $plate 0 40]' is not {name waveform gain}"
+        }
+        lassign $plate name waveform gain
+        set gain [number $gain "track gain of plate $name"]
+        if {$gain <= 0} {
+            error "track gain of plate $name is $gain"
+        }
+        set total 0.0
+        set index 0
+        foreach hold [held_values $waveform $edges $phase_falls $clock_rises] edge $edges {
+            lassign $hold open close held
+            set lag [expr {$edge - [level_instant $times $values [expr {$held / $gain}] $edge $window]}]
+            lset lags $index [expr {[lindex $lags $index] + $lag / [llength $plates]}]
+            set total [expr {$total + $lag}]
+            lappend holds [expr {$close - $open}]
+            incr index
+        }
+        dict set means $name [expr {$total / [llength $edges]}]
+    }
+    set holds [lsort -real $holds]
+    return [dict create delay [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}] used [llength $edges] \
+                low [tcl::mathfunc::min {*}$lags] high [tcl::mathfunc::max {*}$lags] \
+                hold [lindex $holds [expr {[llength $holds] / 2}]] plates $means]
+}
+
+# Judge codes against the input a delay before each sampling edge
+#
+# The delay may move by up to span either way in steps of step. The smallest
+# largest code error over those delays is taken, the one nearest the given
+# delay on a draw. Returns a dict with code_error_max, the delay where it was
+# found, and off, the count of codes off there.
+proc measure::judge_codes {sample_times codes vin_times vin_values delay {span 15e-12} {step 1e-12}} {
+    if {[llength $sample_times] == 0} {
+        error "no samples to judge"
+    }
+    if {[llength $sample_times] != [llength $codes]} {
+        error "[llength $sample_times] sample instants but [llength $codes] codes"
+    }
+    set delay [number $delay "sampling delay"]
+    set span [number $span "delay span"]
+    set step [number $step "delay step"]
+    if {$step <= 0 || $span < 0} {
+        error "a span of $span s in steps of $step s holds no delay"
+    }
+    set checked_times [lmap time $sample_times {number $time "sample instant"}]
+    set checked_codes [lmap code $codes {code_value $code}]
+
+    # Try the given delay first, then step outwards on both sides
+    set count [expr {int(round($span / $step))}]
+    set best {}
+    for {set n 0} {$n <= 2 * $count} {incr n} {
+        set at [expr {$delay + ($n % 2 ? ($n + 1) / 2 : -$n / 2) * $step}]
+        set worst 0
+        set off 0
+        foreach time $checked_times code $checked_codes {
+            set error [expr {abs($code - [ideal_code [waveform_at $vin_times $vin_values [expr {$time - $at}]]])}]
+            set worst [expr {max($worst, $error)}]
+            if {$error > 0} {
+                incr off
+            }
+        }
+        if {$best eq {} || $worst < [dict get $best code_error_max]} {
+            set best [dict create code_error_max $worst delay $at off $off]
+        }
+    }
+    return $best
 }
