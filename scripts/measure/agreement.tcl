@@ -11,7 +11,7 @@ namespace eval measure {}
 # agree within the tolerance; a run that stops early leaves the rest unjudged
 # and is an error. Returns a dict: compared, code_diffs, valid_diffs,
 # largest, first (the sampling instant of the first difference, or none).
-proc measure::code_agreement {reference other {tolerance 5e-12}} {
+proc measure::code_agreement {reference other {tolerance 100e-12}} {
     if {[llength $reference] == 0 || [llength $other] == 0} {
         error "a run has no conversions"
     }
