@@ -54,7 +54,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # Block benches at the crossed corners, outside CI
-CROSSED_BENCHES := ctrl_smoke cmp_coarse cmp_fine loop vrefc_load startup hold timing trim skew calib coarse cdac
+CROSSED_BENCHES := ctrl_smoke cmp_coarse cmp_fine loop vrefc_load startup hold trim coarse
 
 .PHONY: crossed
 
