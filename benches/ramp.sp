@@ -17,8 +17,8 @@ vinn vinn_source 0 pwl(0 {0.70+span/4} {tramp} {0.70+span/4} {tramp+samples*tclk
 vsleep sleep_source 0 0
 
 .control
-* Save only the vectors that the records use. The last line holds those that the convergence
-* decks of scripts/converge_decks.tcl add to their cut of this deck.
+* Save only the vectors that the records use. Those from v(xadc.xcore.phs) on are written only
+* by the convergence decks that scripts/converge_decks.tcl cuts from this deck.
 save v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)
 + v(vinn_source) i(vdda) v(rst_n) v(xadc.cal_a) v(xadc.xcore.phc) v(xadc.xcore.phd)
 + v(xadc.xcore.phf) v(xadc.xcore.ap) v(xadc.xcore.an) v(xadc.xcore.bp) v(xadc.xcore.bn)
