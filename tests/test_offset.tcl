@@ -5,84 +5,147 @@ source [file join $root scripts measure offset.tcl]
 set cases [file join $root tests cases]
 source [file join $root tests support.tcl]
 
-proc near {value expected} {
-    expr {abs($value - $expected) < 0.05}
+# Comparators with known offsets in mV, counting their strobes
+proc fake {offsets input} {
+    incr ::strobes
+    lmap offset $offsets {expr {$input > $offset ? 1 : 0}}
+}
+proc swapped {offsets input} {
+    incr ::strobes
+    lmap offset $offsets {expr {$input > $offset ? 0 : 1}}
+}
+proc garbled {input} {
+    incr ::strobes
+    return {1 x}
+}
+proc short {input} {
+    incr ::strobes
+    return {1}
 }
 
-# Check a rising ramp: A flips above +3.2 mV, B above -1.3 mV
-puts "rising ramp"
-set rows [offset::read_table [file join $cases offset_rising.txt] {vin_mv v(qa) v(qb)}]
-set inputs [lmap row $rows {lindex $row 0}]
-set slice_a [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]
-set slice_b [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]
-set offset_a [offset::transition $inputs $slice_a]
-set offset_b [offset::transition $inputs $slice_b]
-check [near $offset_a 3.25] "slice A at +3.25 mV (got $offset_a)"
-check [near $offset_b -1.25] "slice B at -1.25 mV (got $offset_b)"
+# Search, returning the offsets and the strobes taken
+proc search {comparator windows resolution steps} {
+    set ::strobes 0
+    set found [attempt {offset::search $comparator $windows $resolution $steps}]
+    return [list $found $::strobes]
+}
 
-# Check a falling ramp: A flips above -4.6 mV, B above +7.9 mV
-puts "falling ramp"
-set rows [offset::read_table [file join $cases offset_falling.txt] {vin_mv v(qa) v(qb)}]
-set inputs [lmap row $rows {lindex $row 0}]
-set offset_a [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]]
-set offset_b [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]]
-check [near $offset_a -4.75] "slice A at -4.75 mV (got $offset_a)"
-check [near $offset_b 7.75] "slice B at +7.75 mV (got $offset_b)"
+# Check one slice at +3.2 and -3.2 mV, 1 mV resolution in +/-16 mV
+puts "one slice"
+lassign [search {fake {3.2}} {{-16 16}} 1.0 8] found strobes
+check_near [lindex $found 0] 3.2 0.5 "offset +3.2 mV"
+check [expr {$strobes == 5}] "+3.2 mV in 5 strobes (took $strobes)"
+lassign [search {fake {-3.2}} {{-16 16}} 1.0 8] found strobes
+check_near [lindex $found 0] -3.2 0.5 "offset -3.2 mV"
+check [expr {$strobes == 5}] "-3.2 mV in 5 strobes (took $strobes)"
+
+# Check the residual search, 0.5 mV resolution in +/-2 mV
+puts "residual"
+lassign [search {fake {1.3}} {{-2 2}} 0.5 12] found strobes
+check_near [lindex $found 0] 1.3 0.25 "residual +1.3 mV"
+check [expr {$strobes == 3}] "+1.3 mV in 3 strobes (took $strobes)"
+lassign [search {fake {-0.7}} {{-2 2}} 0.5 12] found strobes
+check_near [lindex $found 0] -0.7 0.25 "residual -0.7 mV"
+
+# Check two slices on one input, unequal offsets in both orders
+puts "two slices"
+lassign [search {fake {3.2 -3.2}} {{-16 16} {-16 16}} 1.0 16] found strobes
+check_near [lindex $found 0] 3.2 0.5 "slice A at +3.2 mV beside -3.2 mV"
+check_near [lindex $found 1] -3.2 0.5 "slice B at -3.2 mV beside +3.2 mV"
+check [expr {$strobes == 9}] "first strobe serves both, 9 strobes (took $strobes)"
+lassign [search {fake {-3.2 3.2}} {{-16 16} {-16 16}} 1.0 16] found strobes
+check_near [lindex $found 0] -3.2 0.5 "slice A at -3.2 mV beside +3.2 mV"
+check_near [lindex $found 1] 3.2 0.5 "slice B at +3.2 mV beside -3.2 mV"
+lassign [search {fake {2.4 2.9}} {{-16 16} {-16 16}} 1.0 16] found strobes
+check_near [lindex $found 0] 2.4 0.5 "slice A at +2.4 mV beside +2.9 mV"
+check_near [lindex $found 1] 2.9 0.5 "slice B at +2.9 mV beside +2.4 mV"
+check [expr {$strobes <= 6}] "close offsets share strobes (took $strobes)"
+
+# Check windows of their own, as after a first search
+puts "own windows"
+lassign [search {fake {1.1 -6.3}} {{-3 1} {-8 -4}} 1.0 10] found strobes
+check_near [lindex $found 0] 1.1 0.5 "slice A at +1.1 mV above its window"
+check_near [lindex $found 1] -6.3 0.5 "slice B at -6.3 mV inside its window"
+
+# Check offsets outside the first window
+puts "outside the window"
+lassign [search {fake {21.3}} {{-16 16}} 1.0 16] found strobes
+check_near [lindex $found 0] 21.3 0.5 "+21.3 mV beyond +16 mV"
+lassign [search {fake {-2.8}} {{-2 2}} 0.5 16] found strobes
+check_near [lindex $found 0] -2.8 0.25 "residual -2.8 mV beyond -2 mV"
+lassign [search {fake {15.7}} {{-16 16}} 1.0 16] found strobes
+check_near [lindex $found 0] 15.7 0.5 "+15.7 mV next to the edge"
+
+# Check the step bound and bad comparators
+puts "bounds and bad comparators"
+lassign [search {fake {3.2}} {{-16 16}} 1.0 4] found strobes
+check [string match "error: *did not settle*" $found] "5 strobes needed, 4 allowed ($found)"
+check [expr {$strobes == 4}] "stops after 4 strobes (took $strobes)"
+lassign [search {fake {400.0}} {{-16 16}} 1.0 12] found strobes
+check [string match "error: *did not settle*" $found] "offset far outside ($found)"
+check [expr {$strobes == 12}] "far offset stops after 12 strobes (took $strobes)"
+lassign [search {swapped {3.2}} {{-16 16}} 1.0 16] found strobes
+check [string match "error: *" $found] "a comparator of the wrong sign ($found)"
+lassign [search {swapped {3.2 -3.2}} {{-16 16} {-16 16}} 1.0 16] found strobes
+check [string match "error: *" $found] "two comparators of the wrong sign ($found)"
+check_error {offset::search garbled {{-16 16} {-16 16}} 1.0 16} "a decision that is not 0 or 1"
+check_error {offset::search short {{-16 16} {-16 16}} 1.0 16} "one decision for two slices"
+check_error {offset::search {fake {0}} {{16 -16}} 1.0 16} "a falling window"
+check_error {offset::search {fake {0}} {{-16 16}} 0 16} "a zero resolution"
+check_error {offset::search {fake {0}} {{-16 16}} 1.0 0} "no steps"
+check_error {offset::search {fake {0}} {} 1.0 16} "no windows"
+
+# Check the printed strobe values
+puts "printed values"
+set reply {
+    {ngspice 41 -> print read_time read_input read_qa read_qb}
+    {read_time = 2.1002000000e-08}
+    {read_input = -4.0000000000e+00}
+    {read_qa = 9.7349087692e-08}
+    {read_qb = 1.1999999224e+00}
+}
+set names {read_time read_input read_qa read_qb}
+set values [attempt {offset::read_values $reply $names}]
+check_near [lindex $values 1] -4.0 1e-9 "input read"
+check_near [lindex $values 3] 1.2 1e-6 "slice B level read"
+check [expr {[attempt {offset::decisions [lrange $values 2 3] 1.2}] eq {0 1}}] "levels give decisions 0 1"
+check_error {offset::read_values [lrange $reply 0 3] $names} "a missing value"
+check_error {offset::read_values {} $names} "an empty reply"
+check_error {offset::read_values [lreplace $reply 3 3 {read_qa = nan}] $names} "a value printed as nan"
+check_error {offset::read_values [lreplace $reply 3 3 {read_qa = 9.7e-08x}] $names} "a garbled value"
+check_error {offset::read_values [linsert $reply end {read_qb = 0.0}] $names} "a value printed twice"
+
+# Check levels against the supply
+puts "decisions"
+check [expr {[attempt {offset::decisions {0.02 1.19 0.0} 1.2}] eq {0 1 0}}] "low, high, low"
+check_error {offset::decisions {0.02 0.6} 1.2} "a level half way"
+check_error {offset::decisions {0.02 nan} 1.2} "a level that is not a number"
+
+# Check the decision table reader
+puts "decision tables"
+set rows [attempt {offset::read_table [file join $cases offset_rising.txt] {vin_mv v(qb)}}]
+check [expr {[llength $rows] == 41}] "41 rows (got [llength $rows])"
+check_near [lindex $rows 0 0] -10.0 1e-9 "first input"
+check_near [lindex $rows end 1] 1.2 1e-9 "last slice B level"
+check_error {offset::read_table [file join $cases offset_absent.txt] {vin_mv v(qa)}} "missing table"
+check_error {offset::read_table [file join $cases offset_garbled.txt] {vin_mv v(qa) v(qb)}} "garbled table"
+check_error {offset::read_table [file join $cases offset_rising.txt] {vin_mv v(qc)}} "missing column"
 
 # Check the worst offset in both orders
 puts "worst of unequal offsets"
-check [near [offset::worst {3.25 -4.75}] 4.75] "worst {3.25 -4.75} is 4.75"
-check [near [offset::worst {-4.75 3.25}] 4.75] "worst {-4.75 3.25} is 4.75"
-check [near [offset::worst {7.75 -1.25}] 7.75] "worst {7.75 -1.25} is 7.75"
-check [near [offset::worst {-1.25 7.75}] 7.75] "worst {-1.25 7.75} is 7.75"
+check_near [offset::worst {3.25 -4.75}] 4.75 1e-9 "worst {3.25 -4.75}"
+check_near [offset::worst {-4.75 3.25}] 4.75 1e-9 "worst {-4.75 3.25}"
+check_near [offset::worst {7.75 -1.25}] 7.75 1e-9 "worst {7.75 -1.25}"
+check_near [offset::worst {-1.25 7.75}] 7.75 1e-9 "worst {-1.25 7.75}"
+check_error {offset::worst {}} "worst of nothing"
+check_error {offset::worst {1.0 abc}} "worst of a word"
 
 # Check the majority vote
 puts "majority"
 check [expr {[offset::majority {1 0 1}] == 1}] "majority {1 0 1} is 1"
 check [expr {[offset::majority {0 1 0}] == 0}] "majority {0 1 0} is 0"
 check [expr {[offset::majority {0 0 1}] == 0}] "majority {0 0 1} is 0"
-
-# Check that a comparator of the wrong sign is refused on either ramp
-puts "wrong sign"
-set rows [offset::read_table [file join $cases offset_inverted_rising.txt] {vin_mv v(qa) v(qb)}]
-set inputs [lmap row $rows {lindex $row 0}]
-check_error {offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]} "slice A reading 1 then 0 on a rising ramp"
-check [near [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]] -1.25] "slice B beside it still at -1.25 mV"
-set rows [offset::read_table [file join $cases offset_inverted_falling.txt] {vin_mv v(qa) v(qb)}]
-set inputs [lmap row $rows {lindex $row 0}]
-check_error {offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 2}] 0.6]} "slice B reading 0 then 1 on a falling ramp"
-check [near [offset::transition $inputs [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]] -4.75] "slice A beside it still at -4.75 mV"
-
-# Check that noise at the edge is kept and a lone flip is not a transition
-puts "noisy decisions"
-check [near [attempt {offset::transition {1 2 3 4 5 6 7 8} {0 0 0 1 0 1 1 1}}] 4.5] "one early 1 and one late 0 leave 4.5"
-check [near [attempt {offset::transition {8 7 6 5 4 3 2 1} {1 1 1 0 1 0 0 0}}] 4.5] "the same on a falling ramp"
-check_error {offset::transition {1 2 3 4 5 6} {0 0 1 0 0 0}} "a lone 1 among zeros"
-check_error {offset::transition {1 2 3 4 5 6} {1 0 0 0 0 0}} "a single 1 below the zeros"
-
-# Check the ramp value at the strobes: -20 mV until 15.5 ns, +20 mV from 515.5 ns
-puts "ramp value"
-check [near [offset::ramp_value 3e-9 15.5e-9 515.5e-9 -20 20] -20.0] "before the ramp"
-check [near [offset::ramp_value 15.5e-9 15.5e-9 515.5e-9 -20 20] -20.0] "at its start"
-check [near [offset::ramp_value 28e-9 15.5e-9 515.5e-9 -20 20] -19.0] "one strobe in, one step of 1 mV"
-check [near [offset::ramp_value 265.5e-9 15.5e-9 515.5e-9 -20 20] 0.0] "half way"
-check [near [offset::ramp_value 600e-9 15.5e-9 515.5e-9 -20 20] 20.0] "after its end"
-check [near [offset::ramp_value 28e-9 15.5e-9 515.5e-9 20 -20] 19.0] "a falling ramp"
-check_error {offset::ramp_value 28e-9 515.5e-9 15.5e-9 -20 20} "end before start"
-check_error {offset::ramp_value 28e-9 15.5e-9 abc -20 20} "a word for a time"
-
-# Check that bad inputs are refused
-puts "bad inputs"
-check_error {offset::read_table [file join $cases offset_absent.txt] {vin_mv v(qa)}} "missing table"
-check_error {offset::read_table [file join $cases offset_garbled.txt] {vin_mv v(qa) v(qb)}} "garbled table"
-check_error {offset::read_table [file join $cases offset_rising.txt] {vin_mv v(qc)}} "missing column"
-check_error {
-    set rows [offset::read_table [file join $cases offset_no_edge.txt] {vin_mv v(qa)}]
-    offset::transition [lmap row $rows {lindex $row 0}] [offset::decisions [lmap row $rows {lindex $row 1}] 0.6]
-} "ramp without an edge"
-check_error {offset::transition {1 2 3} {0 1 2}} "decision that is not 0 or 1"
-check_error {offset::worst {}} "worst of nothing"
-check_error {offset::worst {1.0 abc}} "worst of a word"
 check_error {offset::majority {1 0}} "majority of an even count"
+check_error {offset::majority {1 2 0}} "majority with a 2"
 
 finish

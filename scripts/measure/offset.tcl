@@ -49,62 +49,148 @@ proc offset::read_table {path columns} {
     return $rows
 }
 
-# Turn output voltages into decisions against a threshold
-proc offset::decisions {voltages threshold} {
+# Turn latched output levels into decisions. A level between 10 % and 90 % of the
+# supply is refused, because the latch has not settled by the read.
+proc offset::decisions {voltages supply} {
     set result {}
     foreach voltage $voltages {
-        lappend result [expr {$voltage > $threshold ? 1 : 0}]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $voltage]} {
+            error "output level $voltage is not a number"
+        }
+        if {$voltage > 0.1 * $supply && $voltage < 0.9 * $supply} {
+            error "output level $voltage V is neither low nor high against a $supply V supply"
+        }
+        lappend result [expr {$voltage > $supply / 2.0 ? 1 : 0}]
     }
     return $result
 }
 
-# Input at which the decisions change from 0 to 1
+# Read "name = value" lines printed by ngspice, one value for each name asked for
+proc offset::read_values {lines names} {
+    set values [dict create]
+    foreach line $lines {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$name is printed twice"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$name is printed as $value, not a number"
+        }
+        dict set values $name $value
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$name is not printed"
+        }
+        lappend result [dict get $values $name]
+    }
+    return $result
+}
+
+# Find the offsets of comparators that share one input by bisection on that input
 #
-# The inputs are sorted first, so a ramp may run either way. The number of zeros
-# places the transition, which keeps a single noisy decision near the edge from
-# moving it by more than one input step. A comparator that reads 1 below the
-# transition and 0 above, or fits that reading no worse, is refused, because
-# counting its zeros would mirror its offset.
-proc offset::transition {inputs decisions} {
-    if {[llength $inputs] != [llength $decisions] || [llength $inputs] < 2} {
-        error "transition needs equal lists of at least two inputs and decisions"
+# The comparator command is called with an input in mV and returns one decision a
+# comparator, 1 when the input is above its offset. Every step probes the middle of
+# the widest bracket still open, and each comparator keeps the decision wherever it
+# narrows its own bracket, so a probe can serve several comparators. A window is a
+# first guess {low high}: its edges count only once a decision there confirms them,
+# and a decision beyond an edge moves the window out by its width. The search ends
+# when every bracket is confirmed and no wider than the resolution, and fails after
+# the given number of steps.
+proc offset::search {comparator windows resolution steps} {
+    if {![string is double -strict $resolution] || $resolution <= 0} {
+        error "resolution $resolution is not a positive number"
     }
-    set pairs {}
-    foreach input $inputs decision $decisions {
-        if {$decision ni {0 1}} {
-            error "decision $decision is neither 0 nor 1"
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "step count $steps is not a positive integer"
+    }
+    if {[llength $windows] == 0} {
+        error "search needs at least one window"
+    }
+    set brackets {}
+    foreach window $windows {
+        lassign $window low high
+        if {[llength $window] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $high <= $low} {
+            error "window $window is not a pair of rising numbers"
         }
-        lappend pairs [list $input $decision]
+        lappend brackets [list [expr {double($low)}] [expr {double($high)}] 0 0 [expr {double($high - $low)}]]
     }
-    set pairs [lsort -real -index 0 $pairs]
 
-    # count zeros and check both outcomes occur
-    set zeros 0
-    foreach pair $pairs {
-        if {[lindex $pair 1] == 0} {
-            incr zeros
+    for {set step 0} {$step <= $steps} {incr step} {
+        # choose the widest open bracket, the first of equals
+        set chosen -1
+        set widest -1.0
+        for {set index 0} {$index < [llength $brackets]} {incr index} {
+            lassign [lindex $brackets $index] low high low_seen high_seen
+            set width [expr {$high - $low}]
+            if {$width <= $resolution && $low_seen && $high_seen} {
+                continue
+            }
+            if {$width > $widest} {
+                set widest $width
+                set chosen $index
+            }
         }
+        if {$chosen < 0} {
+            return [lmap bracket $brackets {expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2.0}}]
+        }
+        if {$step == $steps} {
+            break
+        }
+
+        # probe the middle, or an edge not yet confirmed
+        lassign [lindex $brackets $chosen] low high low_seen high_seen
+        if {$high - $low > $resolution} {
+            set input [expr {($low + $high) / 2.0}]
+        } elseif {!$low_seen} {
+            set input $low
+        } else {
+            set input $high
+        }
+        set decisions [{*}$comparator $input]
+        if {[llength $decisions] != [llength $brackets]} {
+            error "comparator gave [llength $decisions] decisions for [llength $brackets] brackets: $decisions"
+        }
+        set brackets [lmap bracket $brackets decision $decisions {
+            offset::narrow $bracket $input $decision
+        }]
     }
-    if {$zeros == 0 || $zeros == [llength $pairs]} {
-        set low [lindex $pairs 0 0]
-        set high [lindex $pairs end 0]
-        error "no transition between $low and $high: the offset is outside the ramp"
+    error "offset search did not settle in $steps steps"
+}
+
+# Narrow one bracket {low high low_seen high_seen width} with a decision at an input
+proc offset::narrow {bracket input decision} {
+    lassign $bracket low high low_seen high_seen width
+    if {$decision ni {0 1}} {
+        error "decision $decision is neither 0 nor 1"
+    }
+    if {$input > $low && $input < $high} {
+        if {$decision} {
+            return [list $low $input $low_seen 1 $width]
+        }
+        return [list $input $high 1 $high_seen $width]
     }
 
-    # Compare the ones below the cut with the zeros below the inverted cut
-    set ones [expr {[llength $pairs] - $zeros}]
-    set ones_low [llength [lsearch -all -exact -index 1 [lrange $pairs 0 [expr {$zeros - 1}]] 1]]
-    set zeros_low [llength [lsearch -all -exact -index 1 [lrange $pairs 0 [expr {$ones - 1}]] 0]]
-    if {$ones_low >= $zeros_low} {
-        set low [lindex $pairs 0 0]
-        set high [lindex $pairs end 0]
-        error "decisions between $low and $high fit 1 below and 0 above no worse than the reverse,\
-            a comparator of the wrong sign or with no clear transition"
+    # An edge not yet confirmed either holds or moves out
+    if {$decision && $input <= $low && !$low_seen} {
+        return [list [expr {$input - $width}] $input 0 1 $width]
     }
-
-    set below [lindex $pairs [expr {$zeros - 1}] 0]
-    set above [lindex $pairs $zeros 0]
-    return [expr {($below + $above) / 2.0}]
+    if {!$decision && $input >= $high && !$high_seen} {
+        return [list $input [expr {$input + $width}] 1 0 $width]
+    }
+    if {$decision && $input == $high} {
+        return [list $low $high $low_seen 1 $width]
+    }
+    if {!$decision && $input == $low} {
+        return [list $low $high 1 $high_seen $width]
+    }
+    return $bracket
 }
 
 # Largest magnitude of a list of offsets
@@ -135,25 +221,4 @@ proc offset::majority {decisions} {
         incr ones $decision
     }
     return [expr {2 * $ones > [llength $decisions] ? 1 : 0}]
-}
-
-# Value of a two-point ramp at a time: low until first, high after last.
-# The trim bench reads its inputs here at each strobe, because its table
-# samples the input several nanoseconds after the decision.
-proc offset::ramp_value {time first last low high} {
-    foreach value [list $time $first $last $low $high] {
-        if {![string is double -strict $value]} {
-            error "ramp value needs numbers, got $value"
-        }
-    }
-    if {$last <= $first} {
-        error "ramp ends at $last, not after its start at $first"
-    }
-    if {$time <= $first} {
-        return [expr {double($low)}]
-    }
-    if {$time >= $last} {
-        return [expr {double($high)}]
-    }
-    return [expr {$low + ($high - $low) * ($time - $first) / ($last - $first)}]
 }
