@@ -20,9 +20,9 @@ set read_time 8.5e-9
 
 # Strobes allowed: power-up, offsets at 0111 and 1000, the trim search, the residual
 set steps_before 16
-set steps_next 10
+set steps_1000 10
 set steps_residual 12
-set strobe_limit [expr {1 + $steps_before + $steps_next + 12 + $steps_residual}]
+set strobe_limit [expr {1 + $steps_before + $steps_1000 + 12 + $steps_residual}]
 
 # Write the netlist. One ngspice run holds the whole sample, so every strobe sees the same mismatch draw.
 proc write_deck {path} {
@@ -154,6 +154,7 @@ proc strobe {phase input} {
     set half [format %.9g [expr {$input / 2000.0}]]
     set commands [list "delete all" "alter vdp dc=$half" "alter vdn dc=$half" \
         [format "stop when time > %.6g" $until]]
+    # Keep the internal step at 20 ps, because a 1 mV decision flips with coarser steps
     if {$strobes == 0} {
         lappend commands "save qa qb p n" \
             [format "tran %g %g 0 20p" $period [expr {($strobe_limit + 1) * $period}]]
@@ -189,7 +190,7 @@ proc offsets {phase windows resolution steps} {
 }
 
 proc main {} {
-    global work vdd strobes record steps_before steps_next steps_residual
+    global work vdd strobes record steps_before steps_1000 steps_residual
 
     # The decision table keeps every strobe for the record
     set record [open [file join $work strobes.txt] w]
@@ -209,7 +210,7 @@ proc main {} {
     set low [offsets before_0111 {{-16 16} {-16 16}} 1.0 $steps_before]
     set_codes 8 8
     set windows [lmap offset $low {list [expr {$offset - 4.0}] $offset}]
-    set high [offsets before_1000 $windows 1.0 $steps_next]
+    set high [offsets before_1000 $windows 1.0 $steps_1000]
     set before {}
     foreach a $low b $high slice {A B} {
         puts [format "trim: slice %s offset %.2f mV at 0111, %.2f mV at 1000" $slice $a $b]
@@ -231,9 +232,10 @@ proc main {} {
         puts "trim: bit $bit decided, codes [lmap code $codes {format %04b $code}]"
     }
 
-    # Residual offset at the codes found, within about one step of zero
+    # Residual offset at the codes found. The search keeps the highest code whose
+    # offset is still positive, so the residual lies between zero and one step.
     set_codes {*}$codes
-    set after [offsets residual {{-2 2} {-2 2}} 0.5 $steps_residual]
+    set after [offsets residual {{-0.5 3.5} {-0.5 3.5}} 0.5 $steps_residual]
     foreach value $after slice {A B} code $codes {
         puts [format "trim: slice %s residual %.2f mV at code %04b" $slice $value $code]
     }

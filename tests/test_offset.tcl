@@ -39,13 +39,17 @@ lassign [search {fake {-3.2}} {{-16 16}} 1.0 8] found strobes
 check_near [lindex $found 0] -3.2 0.5 "offset -3.2 mV"
 check [expr {$strobes == 5}] "-3.2 mV in 5 strobes (took $strobes)"
 
-# Check the residual search, 0.5 mV resolution in +/-2 mV
+# Check the residual search, 0.5 mV resolution from -0.5 to 3.5 mV
 puts "residual"
-lassign [search {fake {1.3}} {{-2 2}} 0.5 12] found strobes
+lassign [search {fake {1.3}} {{-0.5 3.5}} 0.5 12] found strobes
 check_near [lindex $found 0] 1.3 0.25 "residual +1.3 mV"
 check [expr {$strobes == 3}] "+1.3 mV in 3 strobes (took $strobes)"
-lassign [search {fake {-0.7}} {{-2 2}} 0.5 12] found strobes
-check_near [lindex $found 0] -0.7 0.25 "residual -0.7 mV"
+lassign [search {fake {-0.7}} {{-0.5 3.5}} 0.5 12] found strobes
+check_near [lindex $found 0] -0.7 0.25 "residual -0.7 mV below the window"
+lassign [search {fake {1.8 0.4}} {{-0.5 3.5} {-0.5 3.5}} 0.5 12] found strobes
+check_near [lindex $found 0] 1.8 0.25 "slice A residual +1.8 mV beside +0.4 mV"
+check_near [lindex $found 1] 0.4 0.25 "slice B residual +0.4 mV beside +1.8 mV"
+check [expr {$strobes <= 6}] "two residuals in at most 6 strobes (took $strobes)"
 
 # Check two slices on one input, unequal offsets in both orders
 puts "two slices"
