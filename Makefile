@@ -66,9 +66,10 @@ crossed: all
 	done; exit $$status
 
 # Convergence run, outside CI: a cut of the ss ramp deck (cold start and 24 ramp codes) under the
-# sign-off setting, gear and trap at reltol 1e-4 and gear at 1e-3, then their codes compared; and
+# sign-off setting, gear and trap at reltol 1e-4, gear at 1e-3 and trap damped with xmu 0.3 at
+# 1e-3, then their codes compared; and
 # the sine deck at tt with a second input frequency (10 cycles in 32 samples)
-CONVERGE_BENCHES := ramp_ci ramp_gear4 ramp_trap4 ramp_gear3
+CONVERGE_BENCHES := ramp_ci ramp_gear4 ramp_trap4 ramp_gear3 ramp_xmu3
 
 .PHONY: converge
 

@@ -18,6 +18,7 @@ set settings {
     gear4 {.option reltol=1e-4 method=gear klu}
     trap4 {.option reltol=1e-4 method=trap klu}
     gear3 {.option reltol=1e-3 method=gear klu}
+    xmu3  {.option reltol=1e-3 method=trap xmu=0.3 klu}
 }
 
 # Read a file whole
