@@ -19,6 +19,8 @@ set settings {
     trap4 {.option reltol=1e-4 method=trap klu}
     gear3 {.option reltol=1e-3 method=gear klu}
     xmu3  {.option reltol=1e-3 method=trap xmu=0.3 klu}
+    trap3e4 {.option reltol=3e-4 method=trap klu}
+    trap2e4 {.option reltol=2e-4 method=trap klu}
 }
 
 # Read a file whole
