@@ -65,24 +65,35 @@ crossed: all
 	    signoff sim -j 3 sweeps/crossed.toml $$bench || status=$$?; \
 	done; exit $$status
 
-# Convergence run, outside CI: a cut of the ss ramp deck (cold start and 24 ramp codes) under the
-# sign-off setting, gear and trap at reltol 1e-4, gear at 1e-3 and trap damped with xmu 0.3 at
-# 1e-3, then their codes compared; and
-# the sine deck at tt with a second input frequency (10 cycles in 32 samples)
-CONVERGE_BENCHES := ramp_ci ramp_gear4 ramp_trap4 ramp_gear3 ramp_xmu3
+# Convergence run, outside CI. A cut of the ramp deck (cold start and 24 ramp codes) runs at ss
+# under the sign-off setting (ci), gear and trap at reltol 1e-4, trap at 2e-4 and 1e-3, gear at
+# 1e-3 and damped trap at 1e-3, and at tt under the sign-off setting, trap at 1e-4 and 1e-3 and
+# gear at 1e-3; each is compared with trap at 1e-4. The sine deck with 10 cycles in 32 samples
+# runs at tt under the sign-off setting. Each run takes one core for 30 to 90 minutes.
+CONVERGE_SS := ci gear4 trap2e4 gear3 xmu3
+CONVERGE_BOTH := trap4 trap3
+CONVERGE_TT := ci gear3
 
 .PHONY: converge
 
 converge: all
 	tclsh scripts/converge_decks.tcl $(BUILD)/converge 24
 	@status=0; \
-	for bench in $(CONVERGE_BENCHES); do \
-	    signoff sim sweeps/converge.toml $$bench --corner ss >$(BUILD)/converge/$$bench.log 2>&1 & \
+	for setting in $(CONVERGE_BOTH); do \
+	    signoff sim sweeps/converge.toml ramp_$$setting >$(BUILD)/converge/$$setting.log 2>&1 & \
+	done; \
+	for setting in $(CONVERGE_SS); do \
+	    signoff sim sweeps/converge.toml ramp_$$setting --corner ss >$(BUILD)/converge/$$setting.log 2>&1 & \
 	done; \
 	signoff sim sweeps/converge.toml sine10 --corner tt >$(BUILD)/converge/sine10.log 2>&1 || status=$$?; \
 	wait; \
-	tail -n 3 $(BUILD)/converge/*.log; \
-	SIGNOFF_VDDD=1.08 tclsh scripts/converge_compare.tcl $(BUILD)/signoff || status=$$?; \
+	SIGNOFF_VDDD=1.08 tclsh scripts/converge_compare.tcl $(BUILD)/signoff ss trap4 $(filter-out trap4,$(CONVERGE_BOTH) $(CONVERGE_SS)) || status=$$?; \
+	mkdir -p $(BUILD)/converge/tt; \
+	for setting in $(CONVERGE_TT); do \
+	    signoff sim sweeps/converge.toml ramp_$$setting --corner tt >$(BUILD)/converge/tt/$$setting.log 2>&1 & \
+	done; \
+	wait; \
+	SIGNOFF_VDDD=1.2 tclsh scripts/converge_compare.tcl $(BUILD)/signoff tt trap4 $(filter-out trap4,$(CONVERGE_BOTH) $(CONVERGE_TT)) || status=$$?; \
 	exit $$status
 
 clean:

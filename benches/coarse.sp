@@ -28,7 +28,7 @@
 .csparam start={(wake - 1) * period}
 .csparam stop={stop}
 
-* Relax reltol as the whole-converter decks do
+* Relax reltol to 1e-3 to hold the bench's CPU time down; its convergence has not been compared at 1e-4
 .option reltol=1e-3
 
 * Raise the supply from zero, with the references enabled

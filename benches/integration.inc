@@ -1,6 +1,7 @@
 * Whole-converter integration setting
 
-* Integrate with trap at reltol 1e-3 and solve with KLU. Against gear at the same reltol, trap
-* takes 28 % fewer iterations a converting clock, and KLU 10 % less time each. `make converge`
-* compares this setting with gear and trap at reltol 1e-4 on a cut of the ss ramp deck.
-.option reltol=1e-3 method=trap klu
+* Integrate with trap at reltol 3e-4 and solve with KLU. In the convergence run (make converge)
+* this is the loosest setting whose codes on the ss ramp cut equal those of gear and trap at
+* 1e-4; at 1e-3 both methods put 7 of those codes one off, and trap at 1e-3 stopped the 10-cycle
+* sine deck at tt with 'Timestep too small'.
+.option reltol=3e-4 method=trap klu

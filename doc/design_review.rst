@@ -263,3 +263,99 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        (note on VREFC in sleep).
      - ``wake`` prints ``vrefc_drop_mv`` across the sleep; ``signoff/pending`` row
        vrefc_sleep_drivers.
+
+Review of the corners work
+--------------------------
+
+The landed design after the corners work was read as netlists, benches, post scripts, run
+records and waveforms (C1 to C11). The figures of each run named here are in
+``doc/runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The ramp row took the first 64 VALID codes, 6 to 11 of them sampled on the held bottom
+       input before the ramp, so the top codes were never judged.
+     - serious
+     - The ramp is found in the record's input, and only the conversions sampled on it are
+       judged; fewer than 64 give no figure (note on the code rows that judged the wrong
+       conversions).
+     - ``ramp`` bench at every corner prints ``ramp_conversions``, ``codes_seen`` and
+       ``code_error_max``; ``tests/test_ramp.tcl`` (VALID before the ramp, too few
+       conversions, an input that does not ramp).
+   * - C2
+     - A wrong VALID code restarted the wake count, and ``wake_wrong_valid`` had no bound.
+     - serious
+     - ``wake_wrong_valid`` is bounded at 0 by a goal, as ``cold_wrong_valid`` is.
+     - ``wake`` bench, goal on ``spec.wake_wrong_valid``.
+   * - C3
+     - The sine's delay search within 150 ps could absorb 1.1 LSB near the zero crossings.
+     - serious
+     - The delay is read from the plates' held values after PHS falls, and the codes are
+       judged within 15 ps of it.
+     - ``sine`` bench prints ``delay_ps``, ``delay_samples`` and ``delay_spread_ps``;
+       ``tests/test_delay.tcl`` and ``tests/test_converter_post.tcl`` (a pair of codes one
+       off near a crossing, a 3 % gain error, codes later than the plates).
+   * - C4
+     - At ss the whole-converter codes depended on the integration setting.
+     - serious
+     - ``make converge`` runs a cut of the ss ramp deck (cold start and 24 ramp codes) under
+       gear and trap at reltol 1e-4 and under looser settings, and compares their codes. Gear
+       and trap at 1e-4 give the same 119 codes; trap and gear at 1e-3 differ from them in 7
+       codes by one. The setting of the decks is in ``benches/integration.inc``, and
+       ``signoff/estero.toml`` says so.
+     - Convergence run in ``doc/runs.rst``; ``tests/test_agreement.tcl``.
+   * - C5
+     - HOLD's release 80 clocks after a wake was never simulated.
+     - serious
+     - The hold bench releases HOLD at that clock under refcap and refload and prints the
+       VREFC and VREFL steps and excursions, bounded at 4.5 mV (0.5 % of VREFC, 0.16 LSB at
+       the end codes).
+     - ``hold`` bench, goals on ``spec.hold_release_vrefc``, ``_vrefl`` and their excursions.
+   * - C6
+     - No bench started from an EN drop after the reference had settled.
+     - moderate
+     - The startup bench drops EN for 50 ns and for 300 ns after settling, with LADEN
+       following, and times the settling after each under the 0.5 % rule. The reset in the
+       middle of the trim search is left to the logic bench, which is not built yet.
+     - ``startup`` bench, goals on ``spec.startup_en50`` and ``spec.startup_en300``;
+       ``signoff/pending`` row logic_bench.
+   * - C7
+     - One coarse comparator's offset sigma is 15.8 mV against the 4 mV budget.
+     - serious
+     - Not mended here.
+     - ``cmp_coarse`` prints ``offset_mv`` by bisection; ``signoff/pending`` row
+       coarse_offset.
+   * - C8
+     - The strobes are timed open loop, and at ss the fine decisions race CLK rise.
+     - serious
+     - Not mended here. The convergence run shows the race: where two settings part at ss,
+       the fine outputs change within 0.3 ns of CLK rise and PHF's edge moves by up to
+       0.29 ns between settings.
+     - ``ramp`` and ``sine`` print ``fine_margin_ns``, ``coarse_margin_ns`` and
+       ``cdac_margin_ns`` from their own saved nodes; ``signoff/pending`` goal rows on them.
+   * - C9
+     - The reference starts and wakes too slowly.
+     - serious
+     - Not mended here.
+     - ``startup`` bench; ``signoff/pending`` row startup.
+   * - C10
+     - CI had no room for the rest of the specification.
+     - serious
+     - The timing, calib, skew and cdac block benches are gone, and their figures come from
+       the sine deck's saved nodes (``scripts/core_post.tcl``); cmp_coarse, cmp_fine, trim
+       and coarse find their thresholds by bisection.
+     - CPU per bench in ``doc/runs.rst``; ``signoff/pending`` row deck_cpu_time.
+   * - C11
+     - The sine deck at tt stopped with 'Timestep too small' on a change of input frequency.
+     - serious
+     - Traced to the trapezoidal rule's ringing while the fine latches regenerate on a PHF
+       edge (note on the sine deck's stall under the trapezoidal rule).
+     - The 10-cycle sine deck of ``make converge``, outside CI.

@@ -14,7 +14,14 @@ if {$out eq "" || ![string is integer -strict $cut] || $cut < 1} {
 }
 
 set settings {
-    ci    {}
+    ci      {}
+    gear4   {.option reltol=1e-4 method=gear klu}
+    trap4   {.option reltol=1e-4 method=trap klu}
+    trap2e4 {.option reltol=2e-4 method=trap klu}
+    trap3   {.option reltol=1e-3 method=trap klu}
+    gear3   {.option reltol=1e-3 method=gear klu}
+    xmu3    {.option reltol=1e-3 method=trap xmu=0.3 klu}
+}
     gear4 {.option reltol=1e-4 method=gear klu}
     trap4 {.option reltol=1e-4 method=trap klu}
     gear3 {.option reltol=1e-3 method=gear klu}
