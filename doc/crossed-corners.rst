@@ -19,11 +19,15 @@ block bench at every crossing with::
 
 or one bench at chosen crossings with::
 
-    signoff sim -j 3 sweeps/crossed.toml timing --corner ss_hot,ff_hot_lowv
+    signoff sim -j 3 sweeps/crossed.toml cmp_fine --corner ss_hot,ff_hot_lowv
 
 The figures are printed as the runs finish and the run folders are left in
 ``build/signoff/crossed.sim.BENCH/``. The whole-converter decks (sine, ramp, wake) are not in
 the configuration, because each takes about 50 CPU minutes a corner.
+
+The timing, calib, skew and cdac benches of the tables below have since been removed: their
+figures now come from the sine and ramp decks' own saved nodes, which have not been run at any
+crossing. The tables keep those benches' figures as they were measured.
 
 Corners
 -------

@@ -5,6 +5,108 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Convergence run, 2026-12-21
+---------------------------
+
+``make converge`` runs a cut of the ramp deck (power-up, the cold start and the first 24 ramp
+codes, 119 conversions on the same ramp as the full deck) under several integration settings and
+compares their codes conversion by conversion (``scripts/converge_compare.tcl``). The runs below
+were made with ``signoff sim sweeps/converge.toml BENCH --corner C`` on the cells of commit
+df0b768 (unchanged since), one run a setting, on 8 cores shared with up to 11 other runs; CPU is the deck's total
+analysis time. Every setting uses KLU. At the time of these runs the sign-off setting (``ci``)
+was trap at reltol 1e-3.
+
+.. list-table:: Ramp cut at ss, against trap at reltol 1e-4
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Codes that differ (of 119)
+   * - gear, reltol 1e-4
+     - 5,453 s
+     - none
+   * - trap, reltol 1e-4 (reference)
+     - 4,001 s
+     -
+   * - trap, reltol 2e-4
+     - 3,291 s
+     - 2, each by one (10 for 11 at 1318.9 ns, 24 for 25 at 1481.4 ns)
+   * - trap, reltol 3e-4
+     - 2,824 s
+     - none
+   * - trap, reltol 1e-3
+     - 2,005 s
+     - 7, each by one, all VALID, the first at 1243.9 ns
+   * - gear, reltol 1e-3
+     - 2,548 s
+     - 7 VALID codes by one, and 2 codes under calibration (not VALID)
+   * - trap damped with xmu 0.3, reltol 1e-3
+     - stopped by hand
+     - not compared, because the same setting stopped the sine deck (below)
+
+Gear and trap at reltol 1e-4 give the same 119 codes, so these are taken as the converged codes
+at ss. Of the looser settings only trap at 3e-4 gives all of them, and it is now the setting of
+every whole-converter deck (``benches/integration.inc``). It is not a margin: trap at 2e-4,
+a tighter setting, puts two codes one off. In the converged cut every ramp code at ss is within
+one code of ideal, and the first valid code comes 86 clocks after reset.
+
+Where the settings part, the saved nodes (``ramp_nodes.txt``) show the race of the review's
+finding C8. For the sample at 1243.9 ns, PHF rises 1.09 ns (trap at 1e-3), 1.04 ns (trap at
+1e-4) and 0.92 ns (gear at 1e-3) before CLK, and fine output 3 changes 79 ps after CLK rises
+under trap at 1e-4, while under trap at 1e-3 it does not change and fine output 2 changes
+248 ps before CLK rises. For the sample at 1281.4 ns the coarse decision itself differs
+(AP-AN 23.4 mV against 71.7 mV at CLK rise) and fine output 6 changes 521 ps after CLK rises.
+The codes at ss are decided by fine outputs that settle within a few hundred ps of CLK rise,
+on a PHF edge whose timing moves by up to 0.29 ns with the integration error.
+
+.. list-table:: Ramp cut at tt, against trap at reltol 1e-4
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Codes that differ (of 119)
+   * - trap, reltol 1e-4 (reference)
+     - 3,952 s
+     -
+   * - trap, reltol 1e-3
+     - 1,897 s
+     - none
+   * - gear, reltol 1e-3
+     - 2,608 s
+     - no VALID code; 14 codes under calibration (0 for 5 and 5 for 0)
+
+At tt, where the fine decisions end about 1 ns before CLK rises, trap at reltol 1e-3 already
+gives the converged codes on the ramp cut. The CI setting (trap at 3e-4) has not itself been
+compared at tt.
+
+The sine deck at tt with 10 cycles in 32 samples instead of 15 (the second input of the review's
+finding C11) was run from a copy of its sign-off deck under each setting:
+
+.. list-table:: Sine deck, 10 cycles in 32 samples, tt
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Result
+   * - trap, reltol 1e-3
+     - 1,163 s
+     - stops with 'Timestep too small' at 1.0987 us
+   * - trap damped with xmu 0.3, reltol 1e-3
+     - 385 s
+     - stops at 0.8461 us
+   * - gear, reltol 1e-3
+     - 2,725 s
+     - runs; code_error_max 1 at a delay of 153.0 ps
+   * - trap, reltol 1e-4
+     - 4,569 s
+     - runs; code_error_max 1 at 157.8 ps; 3 of its 32 valid codes differ by one from gear at
+       1e-3 (0 for 1 twice, 62 for 63)
+   * - trap, reltol 3e-4
+     - TRAP3E4_SINE10
+     - TRAP3E4_SINE10_RESULT
+
+The note on the sine deck's stall under the trapezoidal rule gives the node readings at the stop.
+
 CI run of the coarse tie and comparator repair, 2026-12-21
 ----------------------------------------------------------
 
