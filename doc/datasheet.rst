@@ -85,10 +85,10 @@ node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the w
 Specifications
 --------------
 
-The figures are from the schematic, in the CI run of the coarse tie and comparator repair that
-``doc/runs.rst`` records. The converter meets its code rows at tt and ff. At ss the slow ramp has one code
-2 LSB off and the sine deck's delay fit finds no delay in its window; ``signoff/pending`` gives
-each open row with its figure.
+The figures are from the schematic, in the CI run of the review's repairs that ``doc/runs.rst``
+records. The converter meets its code rows at tt and ff. At ss the slow ramp has one code 2 LSB
+off and the sine deck gives no code error, and the ss codes of the whole-converter decks are not
+the converged ones; ``signoff/pending`` gives each open row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -110,23 +110,30 @@ each open row with its figure.
      - 1.757 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
      - tt / ss / ff
-     - 1 / no figure (delay fit) / 1 LSB (limit 1 LSB)
-   * - Largest code error, slow ramp
+     - 1 / no figure / 1 LSB (limit 1 LSB); at ss the plates move 6.7 mV during the hold, so
+       no sampling delay is read
+   * - Largest code error, slow ramp, 64 conversions on the ramp
      - tt / ss / ff
      - 1 / 2 / 1 LSB (limit 1 LSB)
    * - First valid code after reset release
      - tt / ss / ff
      - 86 / 128 / 86 clocks (limit 96); at ss the first valid code comes after 84, and a
-       2 LSB code at clock 126 restarts the count
+       2 LSB code on the ramp restarts the count
    * - First valid code after a 100 us sleep
      - tt / ss / ff
-     - 6 / 6 / 6 clocks (limit 8)
+     - 6 / 6 / 6 clocks (limit 8), no wrong VALID code
    * - Fine offset after trim, 16 samples
      - tt
-     - 2.5 mV worst (limit 4 mV)
+     - 2.25 mV worst (limit 4 mV); 9.75 mV worst before trim
    * - Reference settling after EN or a slow supply ramp
      - tt / ss / ff
-     - 1330 / 1827 / 1103 ns (limit 1000 ns), with the refcap parts and refload on VREFC
+     - 1330 / 1827 / 1104 ns (limit 1000 ns), with the refcap parts and refload on VREFC
+   * - Reference settling after a 50 ns / 300 ns EN drop
+     - tt / ss / ff
+     - 1214 / 1283 / 976 ns and 1301 / 1668 / 1035 ns
+   * - VREFC and VREFL step when HOLD falls after a wake
+     - tt / ss / ff
+     - 0.37 / 0.47 / 0.70 mV and 0.35 / 0.49 / -0.18 mV
    * - Least phase margin of the reference loops
      - tt / ss / ff
      - 53.7 / 56.4 / 53.3 deg (limit 45 deg)

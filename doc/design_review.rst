@@ -23,8 +23,8 @@ the row of ``signoff/pending`` that keeps it open is named instead.
      - serious
      - At least 200 pF on VREFC at the drivers, no static load. Each cdac cell carries 25 pF
        of MIM and 25 pF of thick-oxide gate.
-     - ``cdac`` bench prints ``vrefc_dip_k0_mv``, ``_k8_`` and ``_k15_``; ``ramp`` and
-       ``sine`` at ff (rows ramp_codes, convert).
+     - ``sine`` prints ``vrefc_dip_k0_mv``, ``_k8_`` and ``_k15_`` from its saved VREFC and
+       coarse outputs; ``ramp`` and ``sine`` at ff (rows ramp_codes, convert).
    * - R2
      - A threshold scales with the ratio of signal and reference overdrives, so an input
        common mode of 0.675 V moves comparator 1 by about 50 mV.
@@ -38,8 +38,8 @@ the row of ``signoff/pending`` that keeps it open is named instead.
      - serious
      - Coarse comparators on coarse_front, ladder span scaled by the simulated attenuation,
        MOS share of a top plate under 6 %.
-     - ``coarse`` bench; ``cdac`` bench prints ``mos_share_ap_pct`` and the other three
-       plates; ``ramp`` at ss and ff.
+     - ``coarse`` bench; ``ramp`` at ss and ff; the MOS share is not measured since the cdac
+       bench was removed (``signoff/pending`` row plate_mos_share).
    * - R4
      - Coarse latches released on the controller's sampling edge; at ff a late flop reads
        the track state.
@@ -108,8 +108,8 @@ A later reading found four more cases, numbered S1 to S4 here. Each was checked 
      - Fixed in the bench: near-full-scale inputs of both signs follow the wake, and the
        count runs to the first valid code from which every code is within one code.
        VALID on a wrong code is counted apart.
-     - ``wake`` prints ``wake_clocks`` and ``wake_wrong_valid``; the project goal bounds
-       ``wake_wrong_valid`` at 0.
+     - ``wake`` prints ``wake_clocks`` and ``wake_wrong_valid``; the project row wake_wrong_valid bounds
+       ``wake_wrong_valid`` at 0 (row wake_wrong_valid).
    * - S2
      - Short wakes never release HOLD, so the band-gap hold node is never refreshed and its
        droop adds up over many sleeps.
@@ -153,9 +153,10 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - serious
      - The T2 switches hang on the boosted gate of the bootswitch (new GATE port) and open
        with the CDAC switches; the coarse leg is 20 um wide so both paths lag alike.
-     - ``skew`` bench prints ``coarse_skew_ps``, ``alpha`` and the plate delay at every
-       corner, with a goal of 30 ps on the skew: 3.68, 8.02 and 4.12 ps at tt, ss and ff
-       since the input-side tie to T2 is bootstrapped (note on the coarse tie at ss).
+     - ``sine`` prints ``coarse_skew_ps`` and ``alpha`` from its own saved nodes at every
+       corner, with a row of 30 ps on the skew. The skew bench that it replaced, with
+       stand-in plate capacitors, gave 3.68, 8.02 and 4.12 ps at tt, ss and ff; the sine deck
+       gives 39.6 ps at tt.
    * - W2
      - The ladder assumed alpha 0.80, the full core had 0.586, and the codes clipped at 6
        and 57.
@@ -164,15 +165,15 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        measured at tt with the full gate load. The thresholds still follow alpha's corner
        shift.
      - ``coarse`` bench (every threshold against 25 mV at two input common modes) and
-       ``skew`` (alpha) at every corner; ``signoff/pending`` row coarse_alpha_corners.
+       ``sine`` (alpha) at every corner; ``signoff/pending`` row coarse_alpha_corners.
    * - W3
      - Calibration followed the input: 16 mV of a full-scale input was left on the plates
        under CAL.
      - serious
      - Under CAL the bootswitches stay off and calshort holds the plates shorted for the
        whole period.
-     - ``calib`` bench prints ``cal_diff_max_uv`` with a full-scale sine on the pins; the
-       sine and ramp decks drive their inputs through the cold start.
+     - ``sine`` prints ``cal_diff_max_uv`` at every PHF under CAL from its own saved plates;
+       the sine and ramp decks drive their inputs through the cold start.
    * - W4
      - VREFC fell 3.8 % under the CDAC load, and a second run showed it swing 4.3 % with the
        code pattern of the sine.
@@ -192,9 +193,9 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        the coarse comparator race); an earlier PHC has not been tried again. At ss the fine
        margin is 0.02 ns; earlier PHD and PHF taps, tried in copies of the timing deck, reach
        0.52 ns only with a cdac margin of 0.098 ns (note on the late fine strobe).
-     - ``timing`` bench prints the strobe delays, ``coarse_margin_ns``, ``cdac_margin_ns``
-       and ``fine_margin_ns`` at 80 and 100 MS/s at every corner, with goals of 0.5 ns on the
-       fine margin.
+     - ``sine`` prints ``coarse_margin_ns``, ``cdac_margin_ns`` and ``fine_margin_ns`` over
+       its converting clocks at every corner, and ``ramp`` at 100 MS/s at ss, with rows of
+       0.5 ns on the fine margin.
    * - W6
      - The bootstrap gave 0.80 V of Vgs at ss and a track gain of 0.987.
      - serious
@@ -208,7 +209,7 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
        second stage was on at ss, so its decisions did not follow the input there; the units
        are now 0.5 um by 0.5 um, with the same gate area (note on the coarse comparator race).
      - ``cmp_coarse`` bench prints decision time, energy and ``sign_errors`` at +/-1 mV at
-       every corner (goal 0). A 16-sample hand run of it at tt gave an offset sigma of
+       every corner (row coarse_comparator_sign, 0). A 16-sample hand run of it at tt gave an offset sigma of
        15.8 mV (``signoff/pending`` row coarse_offset).
    * - W8
      - The 4-bit trim covers 1.9 sigma at ss and its step doubles from ss to ff.
@@ -220,12 +221,10 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - W9
      - The delay fit counted wrong codes and settled at 960 ps.
      - minor
-     - The fit takes the largest error within 150 ps of the plate delay less the switch
-       phase's lag behind CLK, and fails at either end of that range.
-     - ``tests/test_delay.tcl`` and ``tests/test_converter_post.tcl`` (gain error, one code
-       off, delay out of range); ``sine`` prints ``delay_ps``, ``plate_delay_ps`` and
-       ``aperture_ps``. At ss the best delay lies 160 ps below the centre, outside the range
-       (``signoff/pending`` row delay_fit_centre).
+     - The fit that followed (largest error within 150 ps) still chose its delay, see C3; the
+       delay is now read from the plates' held values.
+     - ``tests/test_delay.tcl`` and ``tests/test_converter_post.tcl``; ``sine`` prints
+       ``delay_ps``, ``plate_delay_ps`` and ``aperture_ps``.
    * - W10
      - The whole converter is too slow, and rejected timepoints voided every ss run
        through d_cosim.
@@ -240,7 +239,7 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - The end-code budget needs a top-plate MOS share under 3 %.
      - serious
      - Not measured yet.
-     - ``signoff/pending`` row cdac_bench.
+     - ``signoff/pending`` row plate_mos_share.
    * - B2
      - Comparators 1 and 15 move 13 to 23 mV with alpha over the corners.
      - serious
@@ -293,8 +292,8 @@ records and waveforms (C1 to C11). The figures of each run named here are in
    * - C2
      - A wrong VALID code restarted the wake count, and ``wake_wrong_valid`` had no bound.
      - serious
-     - ``wake_wrong_valid`` is bounded at 0 by a goal, as ``cold_wrong_valid`` is.
-     - ``wake`` bench, goal on ``spec.wake_wrong_valid``.
+     - ``wake_wrong_valid`` is bounded at 0 by a binding project row, as ``cold_wrong_valid`` is.
+     - ``wake`` bench, row wake_wrong_valid of ``signoff/estero.toml``.
    * - C3
      - The sine's delay search within 150 ps could absorb 1.1 LSB near the zero crossings.
      - serious
@@ -306,26 +305,29 @@ records and waveforms (C1 to C11). The figures of each run named here are in
    * - C4
      - At ss the whole-converter codes depended on the integration setting.
      - serious
-     - ``make converge`` runs a cut of the ss ramp deck (cold start and 24 ramp codes) under
-       gear and trap at reltol 1e-4 and under looser settings, and compares their codes. Gear
-       and trap at 1e-4 give the same 119 codes; trap and gear at 1e-3 differ from them in 7
-       codes by one. The setting of the decks is in ``benches/integration.inc``, and
-       ``signoff/estero.toml`` says so.
-     - Convergence run in ``doc/runs.rst``; ``tests/test_agreement.tcl``.
+     - Recorded, not mended. ``make converge`` runs a cut of the ramp deck (cold start and 24
+       ramp codes) under several settings and compares their codes. At ss gear and trap at
+       reltol 1e-4 give the same 119 codes; trap and gear at 1e-3 put 7 VALID codes one off,
+       trap at 2e-4 two, trap at 3e-4 none. At tt trap at 1e-3 gives the converged codes. Trap at
+       3e-4 stopped the tt ramp deck in CI, so the decks stay on trap at 1e-3
+       (``benches/integration.inc``, named in ``signoff/estero.toml``), and the ss code figures
+       do not stand.
+     - Convergence run in ``doc/runs.rst``; ``tests/test_agreement.tcl``;
+       ``signoff/pending`` row ss_convergence.
    * - C5
      - HOLD's release 80 clocks after a wake was never simulated.
      - serious
      - The hold bench releases HOLD at that clock under refcap and refload and prints the
        VREFC and VREFL steps and excursions, bounded at 4.5 mV (0.5 % of VREFC, 0.16 LSB at
        the end codes).
-     - ``hold`` bench, goals on ``spec.hold_release_vrefc``, ``_vrefl`` and their excursions.
+     - ``hold`` bench, rows hold_release_vrefc, hold_release_vrefl and their excursions.
    * - C6
      - No bench started from an EN drop after the reference had settled.
      - moderate
      - The startup bench drops EN for 50 ns and for 300 ns after settling, with LADEN
        following, and times the settling after each under the 0.5 % rule. The reset in the
        middle of the trim search is left to the logic bench, which is not built yet.
-     - ``startup`` bench, goals on ``spec.startup_en50`` and ``spec.startup_en300``;
+     - ``startup`` bench, rows startup_en50 and startup_en300;
        ``signoff/pending`` row logic_bench.
    * - C7
      - One coarse comparator's offset sigma is 15.8 mV against the 4 mV budget.
@@ -340,7 +342,8 @@ records and waveforms (C1 to C11). The figures of each run named here are in
        the fine outputs change within 0.3 ns of CLK rise and PHF's edge moves by up to
        0.29 ns between settings.
      - ``ramp`` and ``sine`` print ``fine_margin_ns``, ``coarse_margin_ns`` and
-       ``cdac_margin_ns`` from their own saved nodes; ``signoff/pending`` goal rows on them.
+       ``cdac_margin_ns`` from their own saved nodes; ``signoff/pending`` rows fine_margin and
+       cdac_before_phf.
    * - C9
      - The reference starts and wakes too slowly.
      - serious
@@ -350,12 +353,17 @@ records and waveforms (C1 to C11). The figures of each run named here are in
      - CI had no room for the rest of the specification.
      - serious
      - The timing, calib, skew and cdac block benches are gone, and their figures come from
-       the sine deck's saved nodes (``scripts/core_post.tcl``); cmp_coarse, cmp_fine, trim
-       and coarse find their thresholds by bisection.
-     - CPU per bench in ``doc/runs.rst``; ``signoff/pending`` row deck_cpu_time.
+       the sine deck's saved nodes (``scripts/core_post.tcl``); cmp_coarse, cmp_fine and trim
+       find their offsets by bisection on the input. The coarse bench still ramps in 20 mV
+       steps, and the decks run over the CPU bounds.
+     - CPU per bench in ``doc/runs.rst``; ``signoff/pending`` rows deck_cpu_time and
+       coarse_bench_grid.
    * - C11
      - The sine deck at tt stopped with 'Timestep too small' on a change of input frequency.
      - serious
-     - Traced to the trapezoidal rule's ringing while the fine latches regenerate on a PHF
-       edge (note on the sine deck's stall under the trapezoidal rule).
-     - The 10-cycle sine deck of ``make converge``, outside CI.
+     - Traced, not mended: the trapezoidal rule rings while the fine latches regenerate on a PHF
+       edge (PHF 59 mV over the supply at the last points), and the step collapses there. Gear at
+       1e-3 and trap at 1e-4 run the deck; neither is affordable or converged at every corner
+       (note on the sine deck's stall under the trapezoidal rule).
+     - The 10-cycle sine deck of ``make converge``, outside CI; ``signoff/pending`` row
+       sine_stall_trap.

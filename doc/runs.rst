@@ -5,6 +5,15 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+CI attempt with trap at reltol 3e-4, 2026-12-21
+-----------------------------------------------
+
+After the convergence run, every whole-converter deck was set to trap at reltol 3e-4 (commit
+d0ce7c1) and ``.ci/run`` started in a fresh clone with an empty HOME. The ramp deck at tt stopped
+after 1,554 CPU s with 'Timestep too small' at 1.0237 us; its nodes were not saved. The run was
+stopped by hand after 36 minutes, before any other deck had finished, and the decks were set back
+to trap at reltol 1e-3 (commit aadc138), the setting of the CI run above.
+
 Convergence run, 2026-12-21
 ---------------------------
 
@@ -45,9 +54,10 @@ was trap at reltol 1e-3.
      - not compared, because the same setting stopped the sine deck (below)
 
 Gear and trap at reltol 1e-4 give the same 119 codes, so these are taken as the converged codes
-at ss. Of the looser settings only trap at 3e-4 gives all of them, and it is now the setting of
-every whole-converter deck (``benches/integration.inc``). It is not a margin: trap at 2e-4,
-a tighter setting, puts two codes one off. In the converged cut every ramp code at ss is within
+at ss. Of the looser settings only trap at 3e-4 gives all of them, and it is no margin: trap at
+2e-4, a tighter setting, puts two codes one off. Trap at 3e-4 then stopped the tt ramp deck in
+CI (section above), so the decks stay on trap at 1e-3 (``benches/integration.inc``), and their
+ss codes are not the converged ones. In the converged cut every ramp code at ss is within
 one code of ideal, and the first valid code comes 86 clocks after reset.
 
 Where the settings part, the saved nodes (``ramp_nodes.txt``) show the race of the review's
@@ -102,8 +112,8 @@ finding C11) was run from a copy of its sign-off deck under each setting:
      - runs; code_error_max 1 at 157.8 ps; 3 of its 32 valid codes differ by one from gear at
        1e-3 (0 for 1 twice, 62 for 63)
    * - trap, reltol 3e-4
-     - TRAP3E4_SINE10
-     - TRAP3E4_SINE10_RESULT
+     - 2,711 s when stopped
+     - stopped by hand before its end, to free the cores for CI, with no record written
 
 The note on the sine deck's stall under the trapezoidal rule gives the node readings at the stop.
 

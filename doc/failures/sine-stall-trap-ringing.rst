@@ -24,15 +24,23 @@ Attempts
   =======================================  =============================================
   Setting of the 10-cycle deck at tt       Result
   =======================================  =============================================
-  trap, reltol 1e-3 (the sign-off setting  stops at 1.0987 us, 1,163 CPU s
-  then)
+  trap, reltol 1e-3 (the decks' setting)   stops at 1.0987 us, 1,163 CPU s
   trap damped with xmu 0.3, reltol 1e-3    stops earlier, at 0.8461 us, 385 CPU s
-  gear, reltol 1e-3                        runs to its end, 2,725 CPU s; code_error_max 1,
-                                           delay 153.0 ps
-  trap, reltol 1e-4                        see the run records
+  gear, reltol 1e-3                        runs to its end, 2,725 CPU s; code_error_max 1
+  trap, reltol 1e-4                        runs to its end, 4,569 CPU s; code_error_max 1
   =======================================  =============================================
 
+  Trap at reltol 3e-4, the loosest setting that gave the converged codes on the ss ramp cut,
+  was put into every whole-converter deck and run through ``.ci/run``; the ramp deck at tt, with
+  its own input, then stopped with 'Timestep too small' at 1.0237 us (its nodes were not saved or
+  read), and the run was stopped by hand.
+
 Fix
-  The decks take their integration setting from ``benches/integration.inc``, which the
-  convergence run (``make converge``) chose; see the run records for the setting and its
-  comparison with the converged codes.
+  Not mended. Gear at reltol 1e-3 runs the deck, but its codes at ss are no closer to the
+  converged ones than trap's, and trap at 1e-4 costs twice the CPU time of trap at 1e-3, which
+  CI cannot carry at every corner. The decks stay on trap at reltol 1e-3, the one setting under
+  which each of them has run to its end at every corner, and the 10-cycle deck is kept in
+  ``make converge`` (``signoff/pending`` row sine_stall_trap). The stall sits where the fine
+  latches regenerate within a few hundred ps of a strobe edge, the same timing that leaves the
+  ss codes unconverged (review finding C8). Strobes that leave the latches more time may remove
+  both; that has not been tried.

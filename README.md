@@ -27,46 +27,54 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
-names the bench of `signoff/estero.toml` that made it. `doc/runs.rst` records the runs: the CI
-run of the coarse tie and comparator repair, which ran every bench at every corner, and the
-hand runs of the same state before it. The corners are tt (1.2 V, 27 C), ss
-(1.08 V, -40 C) and ff (1.32 V, 85 C).
+names the bench of `signoff/estero.toml` that made it, and all come from the CI run that
+`doc/runs.rst` records. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V,
+85 C).
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Sine near Nyquist, code error (sine) | 1 LSB | 1 | no figure (delay fit) | 1 | open at ss |
-| Slow ramp, code error (ramp) | 1 LSB | 1 | 2 | 1 | missed at ss |
-| Cold start to first valid code (ramp) | 96 clocks | 86 | 128 | 86 | missed at ss |
-| Analog power, 80 MS/s (sine) | 1.2 mW | 1.175 | | | met |
-| Wake to first valid code (wake) | 8 clocks | 6 | 6 | 6 | met |
-| Analog sleep current (wake) | 10 uA | 0.062 | | 1.757 | met at ff |
-| Trim residual, 16 samples (trim) | 4 mV | 2.5 worst | | | met on the schematic |
-| Offset before trim, 16 samples (trim) | printed | 10.0 worst | | | |
-| Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 | met |
-| Reference settling with refload (startup) | 1000 ns | 1330 | 1827 | 1103 | missed |
-| Track gain of the plates against the source (sine) | printed | 0.9943 | 0.9704 | 0.9965 | |
-| Coarse sampling skew (skew) | 30 ps (project bound) | 3.7 | 8.0 | 4.1 | met |
-| VREFC dip after PHD at code 0 / code 15 (cdac) | 2.5 mV (project bound) | 2.33 / 1.35 | 1.46 / 0.33 | 2.86 / 2.09 | missed at code 0, ff |
-| SNDR from the model, model agreement, logic, flow | | not built | | | open |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Sine near Nyquist, code error (sine) | 1 LSB | 1 | no figure (post fails, see below) | 1 |
+| Slow ramp, code error of the 64 conversions on the ramp (ramp) | 1 LSB | 1 | 2 | 1 |
+| Cold start to first valid code (ramp) | 96 clocks | 86 | 128 | 86 |
+| Analog power, 80 MS/s (sine) | 1.2 mW | 1.175 | | |
+| Wake to first valid code (wake) | 8 clocks | 6 | 6 | 6 |
+| Analog sleep current (wake) | 10 uA | | | 1.757 |
+| Trim residual / offset before trim, 16 samples (trim) | 4 mV / printed | 2.25 / 9.75 worst | | |
+| Least phase margin (loop) | 45 deg | 53.69 | 56.37 | 53.34 |
+| Reference settling with refload (startup) | 1000 ns | 1330 | 1827 | 1104 |
+| Settling after a 50 ns / 300 ns EN drop (startup) | 1000 ns (project) | 1214 / 1301 | 1283 / 1668 | 976 / 1035 |
+| VREFC / VREFL step at HOLD release (hold) | 4.5 mV (project) | 0.37 / 0.35 | 0.47 / 0.49 | 0.70 / 0.18 |
+| Wrong VALID codes after wake / from cold start | 0 (project) | 0 / 0 | 0 / 1 | 0 / 0 |
+| Fine decision to CLK rise (sine) | 0.5 ns (project) | 1.005 | -0.326 in the void ss post | 1.609 |
+| CDAC settled before PHF (sine) | 0.1 ns (project) | 0.324 | 0.053 in the void ss post | 0.644 |
+| Coarse sampling skew (sine) | 30 ps (project) | 39.6 | 52.1 in the void ss post | 27.5 |
+| Differential input under CAL (sine) | 100 uV (project) | 711 | 16,578 in the void ss post | 32.9 |
+| VREFC dip after PHD, code 0 / 15 (sine) | 2.5 mV (project) | 7.69 / 7.73 | 5.58 / 5.52 in the void ss post | 8.58 / 8.58 |
+| Coarse threshold error at 0.675 V (coarse) | 25 mV (project) | 10.1 | no figure (deck stops) | 20.1 |
+| SNDR from the model, model agreement, logic, flow | | not built | | |
 
-The whole converter meets its code rows at tt and ff. At ss the slow ramp has one code 2 LSB
-off (34 for 32 at +11.5 mV) and 21 of its 63 judged codes one code off (15 low, mostly in the
-lower third, and 6 high). The cause is not traced; the fine decision ends only 0.02 ns before
-CLK rises at ss (W5 in `doc/design_review.rst`), and the plates track the source with a gain
-of 0.970 there. The 2 LSB code also counts as a wrong valid code, which moves the cold start to
-128 clocks, where the first valid code comes after 84. The
-sine deck at ss gives no code error, because the codes fit best at a delay outside the window
-of its delay fit (`signoff/pending` row delay_fit_centre).
+At ss the sine deck's post script exits with an error, because the plates move 6.7 mV in the
+middle of a hold there and the sampling-delay read asks for 3.125 mV, so signoff takes none of
+that run's figures; the ss figures marked above are read from its post log and stand for
+nothing.
 
-The coarse path now works at ss. Its input tie is bootstrapped, and the coarse comparator's
-first-stage units are 0.5 um by 0.5 um instead of 1 um by 0.25 um: with the wider units the
-first stage emptied before the second stage was on at ss, so the comparators' decisions did not
-follow the input there (`doc/failures/coarse-comparator-race.rst`). The sleep repair of VREFC and
-the park of the VREFC buffer at its loaded level are each on their own branch with their note in
-`doc/failures/`, because the merge of all repairs stopped the whole-converter decks at tt. The
-reference settling row carries refload on VREFC, as the converter does through the cold start,
-and misses at every corner. The block benches were also run at crossed corners outside CI
-(`doc/crossed-corners.rst`, `make crossed`), on earlier cells.
+The whole-converter decks integrate with trap at reltol 1e-3. The convergence run
+(`make converge`, recorded in `doc/runs.rst`) compares that setting with gear and trap at
+reltol 1e-4 on a cut of the ramp deck. At tt the codes agree. At ss they do not: 7 of the
+cut's 119 codes are one off, because the fine outputs settle within a few hundred ps of CLK
+rise at ss and PHF's edge moves with the integration error. The ss code figures above therefore
+do not stand (`signoff/pending` row ss_convergence). Trap at reltol 3e-4 gave the converged
+codes on the ss cut, but it stopped the ramp deck at tt with 'Timestep too small', as trap at
+1e-3 stops the sine deck at tt with a 10-cycle input
+(`doc/failures/sine-stall-trap-ringing.rst`). Both happen where the fine latches decide close
+to an edge.
+
+The code rows judge what they name. The ramp row takes the 64 conversions sampled on the ramp
+itself, and the sine row judges the codes at the sampling delay read from the plates' held
+values, within 15 ps (`doc/failures/code-rows-measurement.rst`). The timing margins, the
+calibration input, the coarse sampling skew and the VREFC dips come from the sine deck's own
+saved nodes, with the real controller, plates and loads. They read worse than the block benches
+that they replace, which had stand-in loads or skipped the first strobe under CAL.
 
 Rows that are not met are listed, with their figures, in `signoff/pending`, which CI prints.
 
@@ -81,9 +89,10 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 
     make test
 
-The sign-off run takes well over an hour on 8 cores, because each whole-converter deck
-simulates about 3,300 transistors for over a hundred clock periods (half an hour to an hour of
-CPU time for the sine, ramp and wake decks).
+The sign-off run takes 71 minutes (26,000 CPU seconds) on 8 cores, because each whole-converter deck simulates about
+3,300 transistors for over a hundred clock periods (half an hour to an hour of CPU time for the
+sine, ramp and wake decks). `make converge` runs the convergence comparison outside CI; it
+takes one core for 30 to 90 minutes a setting.
 
 The project needs these tools on the path: ngspice 45 with XSPICE, xschem, Yosys (which
 turns the controller RTL into the XSPICE gates that the decks simulate), Icarus Verilog (the
