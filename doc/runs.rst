@@ -5,6 +5,112 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+CI run of the review's repairs, 2026-12-21
+------------------------------------------
+
+``.ci/run`` in a fresh clone of commit aadc138 with an empty HOME, with /work/shared beside it,
+on 8 cores that also ran up to three coarse-bench runs of another change at low priority. It
+took 71 minutes 22 s of wall time and 25,221 s of user CPU time (420 min), and ended
+SIGNOFF FAIL: the spec check was OPEN (every failed row listed), and the goals check ERROR,
+because eleven goals bounded stretch rows that had no figure at one corner (the sine deck's
+post exits with an error at ss, the coarse deck stops at ss, and the ramp at 100 MS/s gives no
+fine margin). The commit after it (4e43284) turns every project row that had a goal into a
+binding row of the spec check, where a missing figure fails and can be listed, and changes
+``signoff/pending`` to those keys. That commit has not been run through ``.ci/run``.
+
+All figures are from the schematic. The whole-converter decks ran trap at reltol 1e-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures (tt / ss / ff)
+   * - sine
+     - code_error_max 1 / no figure / 1; delay_ps 154.0 / none / 167.5; analog_mw 1.1754 /
+       0.9837 / 1.4283; track_gain 0.99431 / 0.97043 / 0.99650. At ss the post exits with 1:
+       the plates move 6.70 mV in the middle of their hold at 1069.09 to 1069.26 ns, beyond the
+       3.125 mV that the sampling-delay read asks, so signoff takes no figure of that run. Its
+       post log reads fine_margin_ns 1.005 / -0.326 / 1.609, cdac_margin_ns 0.324 / 0.053 /
+       0.644, coarse_margin_ns 0.737 / 0.554 / 0.706, cal_diff_max_uv 710.84 / 16,578 / 32.91,
+       first_code_error 0 / 0 / 1, coarse_skew_ps -39.63 / -52.06 / -27.54, alpha 0.8023 /
+       0.8205 / 0.7855, vrefc_dip_k0_mv 7.69 / 5.58 / 8.58, k8 8.38 / 6.35 / 9.54, k15 7.73 /
+       5.52 / 8.58
+   * - ramp
+     - ramp_conversions 64 at each corner; code_error_max 1 / 2 / 1; codes_seen 61 / 54 / 60;
+       cold_clocks 86 / 128 / 86; cold_wrong_valid 0 / 1 / 0; fine_margin_ns 0.845 / -0.298 /
+       1.664; cdac_margin_ns 0.444 / 0.078 / 0.664. At ss and 100 MS/s: code_error_max 5,
+       codes_seen 16, no fine margin (PHF does not rise in the first conversion after
+       calibration), so the post exits with 1
+   * - wake
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; sleep_ua 0.062 / 0.005 / 1.757;
+       vrefc_wake_v 0.93163 / 0.88223 / 0.92501
+   * - trim (16 samples, tt)
+     - offset_after_mv 0.25 to 2.25; offset_before_mv 1.75 to 9.75
+   * - startup
+     - settle_ns 1329.9 / 1827.3 / 1103.5; settle_en50_ns 1214.1 / 1282.5 / 975.5;
+       settle_en300_ns 1300.5 / 1668.2 / 1035.4
+   * - hold
+     - vrefc_hold_step_mv 0.368 / 0.471 / 0.696; vrefl 0.347 / 0.487 / -0.184; excursions
+       within 2.25 mV; hold_droop_mv -1.76 / -1.44 / 12.52
+   * - loop, vrefc_load
+     - phase_margin_deg 53.69 / 56.37 / 53.34; vrefc_load_mv 2.430 / 2.445 / 2.613
+   * - cmp_coarse, cmp_fine
+     - sign_errors 0; offset_mv -0.19 at each corner; decision_ps 658 / 997 / 547; step_mv
+       2.05 / 1.42 / 2.75
+   * - coarse
+     - err_max 10.1 mV at tt and 20.1 mV at ff at both common modes; at ss the deck stops at
+       1.433 us with 'Timestep too small' on xrefgen.xq1, as before
+   * - ctrl_smoke
+     - code_misses 0 at each corner
+
+Run time of each bench (one core each, from the run folder's first and last file times; for
+the whole-converter decks this equals ngspice's total analysis time within 1 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - ramp
+     - 2,562 s
+     - 2,483 s, and 2,072 s at 100 MS/s
+     - 2,630 s
+   * - sine
+     - 1,719 s
+     - 1,709 s
+     - 1,821 s
+   * - wake
+     - 1,578 s
+     - 1,507 s
+     - 1,622 s
+   * - trim
+     - 1,585 s for 16 samples (72 to 123 s a sample)
+     -
+     -
+   * - coarse
+     - 1,218 s
+     - 726 s (stopped)
+     - 1,130 s
+   * - startup
+     - 230 s
+     - 231 s
+     - 221 s
+   * - cmp_fine, cmp_coarse
+     - 68 s, 40 s
+     - 63 s, 39 s
+     - 66 s, 43 s
+   * - ctrl_smoke, hold, loop, vrefc_load
+     - 27, 24, 12, 5 s
+     - 21, 25, 11, 5 s
+     - 24, 20, 8, 4 s
+
+The whole-converter decks took 19,703 s and the block benches 5,846 s, about 25,550 s in all.
+Of the whole-converter decks only the ramp is over the 40-minute bound (2,483 to 2,630 s);
+the sine and wake decks are under it, and the block benches are within their 6,000 s. CI took
+71 minutes, over the 60-minute target.
+
 CI attempt with trap at reltol 3e-4, 2026-12-21
 -----------------------------------------------
 
