@@ -4,23 +4,7 @@ source [file join [file dirname [info script]] measure record.tcl]
 source [file join [file dirname [info script]] measure clocks.tcl]
 source [file join [file dirname [info script]] measure sleep.tcl]
 source [file join [file dirname [info script]] measure ramp.tcl]
-
-set failures 0
-
-# Print one figure
-proc report {name format value} {
-    puts "$name = [format $format $value]"
-}
-
-# Run a step that reports figures, or say which figures it leaves out and why
-proc figures {names script} {
-    if {[catch {uplevel 1 $script} message]} {
-        puts stderr "$::bench: no [join $names {, }], $message"
-        incr ::failures
-        return 0
-    }
-    return 1
-}
+source [file join [file dirname [info script]] measure report.tcl]
 
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]

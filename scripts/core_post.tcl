@@ -1,6 +1,7 @@
 # Whole-core figures from a converter record
 
 source [file join [file dirname [info script]] measure core.tcl]
+source [file join [file dirname [info script]] measure report.tcl]
 
 # Settle the plates to 0.1 LSB, 1.25 mV differential
 set plate_band 1.25e-3
@@ -20,22 +21,6 @@ set fine_needed {3 4 5}
 set calibration_strobes 8
 set skew_conversions 20
 set dip_codes {0 8 15}
-set failures 0
-
-# Print one figure
-proc report {name format value} {
-    puts "$name = [format $format $value]"
-}
-
-# Run a step that reports figures, or say which figures it leaves out and why
-proc figures {names script} {
-    if {[catch {uplevel 1 $script} message]} {
-        puts stderr "$::bench: no [join $names {, }], $message"
-        incr ::failures
-        return 0
-    }
-    return 1
-}
 
 # Return a strobe's instants, or fail with the reason they are missing
 proc strobe {name} {
