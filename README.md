@@ -66,8 +66,8 @@ rise at ss and PHF's edge moves with the integration error. The ss code figures 
 do not stand (`signoff/pending` row ss_convergence). Trap at reltol 3e-4 gave the converged
 codes on the ss cut, but it stopped the ramp deck at tt with 'Timestep too small', as trap at
 1e-3 stops the sine deck at tt with a 10-cycle input
-(`doc/failures/sine-stall-trap-ringing.rst`). Both happen where the fine latches decide close
-to an edge.
+(`doc/failures/sine-stall-trap-ringing.rst`). The sine deck stalls while the fine latches
+regenerate on a PHF edge; the nodes of the ramp deck's stall were not saved.
 
 The code rows judge what they name. The ramp row takes the 64 conversions sampled on the ramp
 itself, and the sine row judges the codes at the sampling delay read from the plates' held
