@@ -65,6 +65,13 @@ crossed: all
 	    signoff sim -j 3 sweeps/crossed.toml $$bench || status=$$?; \
 	done; exit $$status
 
+# Wake with the input held at 62.1 LSB, after 100 us at every corner and 1 ms at ff, outside CI
+# (sweeps/wake.toml); four whole-converter runs of about 40 minutes each
+.PHONY: wake-sweep
+
+wake-sweep: all
+	signoff run sweeps/wake.toml
+
 # Convergence run, outside CI. A cut of the ramp deck (cold start and 24 ramp codes) runs at ss
 # under the sign-off setting (ci), gear and trap at reltol 1e-4, trap at 2e-4 and 1e-3, gear at
 # 1e-3 and damped trap at 1e-3, and at tt under the sign-off setting, trap at 1e-4 and 1e-3 and

@@ -28,7 +28,7 @@ xcap1 vrefc 0 refcap
 xcap2 vrefc 0 refcap
 xcap3 vrefc 0 refcap
 xcap4 vrefc 0 refcap
-xload vrefc en 0 0 vdd 0 refload
+xload vrefc en 0 0 0 vdd 0 refload
 
 .control
 save v(xref.hn) v(xref.vbn) v(vrefc) v(vrefl) v(xlad.c2) i(vdd)

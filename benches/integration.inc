@@ -1,8 +1,9 @@
 * Whole-converter integration setting
 
-* Integrate with trap at reltol 1e-3 and solve with KLU, the one setting under which every
-* whole-converter deck has run to its end at every corner. The convergence run (make converge)
-* shows its codes equal to those at reltol 1e-4 on the tt ramp cut but not at ss, where 7 of the
-* cut's codes are one off. Trap at 3e-4, which gave the converged codes at ss, stopped the tt
-* ramp deck with 'Timestep too small', and trap at 1e-3 stops the 10-cycle sine deck at tt.
-.option reltol=1e-3 method=trap klu
+* Integrate with gear at reltol 1e-3 and solve with KLU. Trap at the same reltol gives the same
+* codes on the convergence run's cuts (equal to reltol 1e-4 at tt, 7 of 119 codes one off at ss
+* for both), but with the refgen sleep repair it stopped the sine deck at tt, the ramp deck at ss
+* and the wake deck at ff with 'Timestep too small'. Gear stopped too, in the sine deck at ff and
+* the wake deck at ss, after steps of up to 2 ns landed just before a self-timed PHF edge, so each
+* deck also holds its step near 250 ps while the converter is clocked (stepgov.inc).
+.option reltol=1e-3 method=gear klu

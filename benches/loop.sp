@@ -38,11 +38,11 @@ xopen vrefc5 vrefl5 vdd 0 refgen_loaded
 .nodeset v(xfull.xref.vbg)=0.9 v(xfull.xref.hn)=0.9 v(xfull.xref.pg)={vdd-0.55} v(vrefc3)=0.9 v(vrefl3)=0.9
 .nodeset v(xladder.xref.vbg)=0.9 v(xladder.xref.hn)=0.9 v(xladder.xref.pg)={vdd-0.55} v(vrefc4)=0.9 v(vrefl4)=0.9
 .nodeset v(xopen.xref.vbg)=0.9 v(xopen.xref.hn)=0.9 v(xopen.xref.pg)={vdd-0.55} v(vrefc5)=0.9 v(vrefl5)=0.9
-.nodeset v(xcore.xref.od)={vdd} v(xcore.xref.chg)=0 v(xcore.xref.chgb)={vdd} v(xcore.xref.park)=0 v(xcore.xref.parkb)={vdd} v(xcore.xref.run)={vdd} v(xcore.xref.runb)=0 v(xcore.xref.rst)=0
-.nodeset v(xidle.xref.od)={vdd} v(xidle.xref.chg)=0 v(xidle.xref.chgb)={vdd} v(xidle.xref.park)=0 v(xidle.xref.parkb)={vdd} v(xidle.xref.run)={vdd} v(xidle.xref.runb)=0 v(xidle.xref.rst)=0
-.nodeset v(xfull.xref.od)={vdd} v(xfull.xref.chg)=0 v(xfull.xref.chgb)={vdd} v(xfull.xref.park)=0 v(xfull.xref.parkb)={vdd} v(xfull.xref.run)={vdd} v(xfull.xref.runb)=0 v(xfull.xref.rst)=0
-.nodeset v(xladder.xref.od)={vdd} v(xladder.xref.chg)=0 v(xladder.xref.chgb)={vdd} v(xladder.xref.park)=0 v(xladder.xref.parkb)={vdd} v(xladder.xref.run)={vdd} v(xladder.xref.runb)=0 v(xladder.xref.rst)=0
-.nodeset v(xopen.xref.od)={vdd} v(xopen.xref.chg)=0 v(xopen.xref.chgb)={vdd} v(xopen.xref.park)=0 v(xopen.xref.parkb)={vdd} v(xopen.xref.run)={vdd} v(xopen.xref.runb)=0 v(xopen.xref.rst)=0
+.nodeset v(xcore.xref.od)={vdd} v(xcore.xref.chg)=0 v(xcore.xref.chgb)={vdd} v(xcore.xref.park)=0 v(xcore.xref.parkb)={vdd} v(xcore.xref.rst)=0
+.nodeset v(xidle.xref.od)={vdd} v(xidle.xref.chg)=0 v(xidle.xref.chgb)={vdd} v(xidle.xref.park)=0 v(xidle.xref.parkb)={vdd} v(xidle.xref.rst)=0
+.nodeset v(xfull.xref.od)={vdd} v(xfull.xref.chg)=0 v(xfull.xref.chgb)={vdd} v(xfull.xref.park)=0 v(xfull.xref.parkb)={vdd} v(xfull.xref.rst)=0
+.nodeset v(xladder.xref.od)={vdd} v(xladder.xref.chg)=0 v(xladder.xref.chgb)={vdd} v(xladder.xref.park)=0 v(xladder.xref.parkb)={vdd} v(xladder.xref.rst)=0
+.nodeset v(xopen.xref.od)={vdd} v(xopen.xref.chg)=0 v(xopen.xref.chgb)={vdd} v(xopen.xref.park)=0 v(xopen.xref.parkb)={vdd} v(xopen.xref.rst)=0
 .nodeset v(xcore.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xcore.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xcore.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xcore.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xcore.xref.vbn)=0.25 v(xcore.xref.gc)={vdd-0.35}
 .nodeset v(xidle.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xidle.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xidle.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xidle.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xidle.xref.vbn)=0.25 v(xidle.xref.gc)={vdd-0.35}
 .nodeset v(xfull.xref.va)={0.73 - 0.8 * (vdd - 1.2)} v(xfull.xref.vb)={0.737 - 0.8 * (vdd - 1.2)} v(xfull.xref.ta)={0.473 - 0.5 * (vdd - 1.2)} v(xfull.xref.tb)={0.478 - 0.5 * (vdd - 1.2)} v(xfull.xref.vbn)=0.25 v(xfull.xref.gc)={vdd-0.5}
@@ -57,6 +57,12 @@ xopen vrefc5 vrefl5 vdd 0 refgen_loaded
 .nodeset v(xfull.xref.fbc)=0.9 v(xfull.xref.fbl)=0.9 v(xfull.xref.gl)={vdd-0.44} v(xfull.xref.zl)={vdd-0.44} v(xfull.xref.ampl)={vdd-0.44}
 .nodeset v(xladder.xref.fbc)=0.9 v(xladder.xref.fbl)=0.9 v(xladder.xref.gl)={vdd-0.44} v(xladder.xref.zl)={vdd-0.44} v(xladder.xref.ampl)={vdd-0.44}
 .nodeset v(xopen.xref.fbc)=0.9 v(xopen.xref.fbl)=0.9 v(xopen.xref.gl)={vdd-0.33} v(xopen.xref.zl)={vdd-0.33} v(xopen.xref.ampl)={vdd-0.33}
+
+.nodeset v(xcore.xref.smc)={vdd} v(xcore.xref.tenc)=0 v(xcore.xref.hdc)={vdd} v(xcore.xref.hqc)=0 v(xcore.xref.enb)=0 v(xcore.xref.ngc)={vdd} v(xcore.xref.pgc)=0 v(xcore.xref.nzc)={vdd} v(xcore.xref.pzc)=0
+.nodeset v(xidle.xref.smc)={vdd} v(xidle.xref.tenc)=0 v(xidle.xref.hdc)={vdd} v(xidle.xref.hqc)=0 v(xidle.xref.enb)=0 v(xidle.xref.ngc)={vdd} v(xidle.xref.pgc)=0 v(xidle.xref.nzc)={vdd} v(xidle.xref.pzc)=0
+.nodeset v(xfull.xref.smc)={vdd} v(xfull.xref.tenc)=0 v(xfull.xref.hdc)={vdd} v(xfull.xref.hqc)=0 v(xfull.xref.enb)=0 v(xfull.xref.ngc)={vdd} v(xfull.xref.pgc)=0 v(xfull.xref.nzc)={vdd} v(xfull.xref.pzc)=0
+.nodeset v(xladder.xref.smc)={vdd} v(xladder.xref.tenc)=0 v(xladder.xref.hdc)={vdd} v(xladder.xref.hqc)=0 v(xladder.xref.enb)=0 v(xladder.xref.ngc)={vdd} v(xladder.xref.pgc)=0 v(xladder.xref.nzc)={vdd} v(xladder.xref.pzc)=0
+.nodeset v(xopen.xref.smc)={vdd} v(xopen.xref.tenc)=0 v(xopen.xref.hdc)={vdd} v(xopen.xref.hqc)=0 v(xopen.xref.enb)=0 v(xopen.xref.ngc)={vdd} v(xopen.xref.pgc)=0 v(xopen.xref.nzc)={vdd} v(xopen.xref.pzc)=0
 
 * tie the disabled ladder's floating nodes to ground through 1 G, since leakage alone leaves
 * the operating point singular; 1 nA at most is far below the bleed

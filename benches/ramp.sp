@@ -7,6 +7,7 @@ estero-subrange slow ramp after cold start
 .csparam tstop={tramp+(samples+3)*tclk}
 
 .include converter.inc
+.include stepgov.inc
 
 * Run the clock from power-up
 vclk clk_source 0 pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk})
@@ -33,6 +34,8 @@ save v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vin
 + v(xadc.coarse2) v(xadc.coarse3) v(xadc.coarse4) v(xadc.coarse5) v(xadc.coarse6) v(xadc.coarse7)
 + v(xadc.coarse8) v(xadc.coarse9) v(xadc.coarse10) v(xadc.coarse11) v(xadc.coarse12)
 + v(xadc.coarse13) v(xadc.coarse14) v(xadc.coarse15)
+* The step governor (stepgov.inc) holds the step near 250 ps; with a hard 1 ns ceiling instead
+* the deck stopped at ff 50 clocks into the ramp with 'Timestep too small'
 tran 100p $&tstop 0 2n uic
 rusage time
 wrdata ramp.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n)

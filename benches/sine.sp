@@ -8,6 +8,7 @@ estero-subrange sine near Nyquist
 .csparam tstop={trelease+(cold+samples+3)*tclk}
 
 .include converter.inc
+.include stepgov.inc
 
 * Run the clock from power-up
 vclk clk_source 0 pulse(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk})
@@ -34,6 +35,8 @@ save v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vin
 + v(xadc.coarse7) v(xadc.coarse8) v(xadc.coarse9) v(xadc.coarse10) v(xadc.coarse11) v(xadc.coarse12)
 + v(xadc.coarse13) v(xadc.coarse14) v(xadc.coarse15) v(xadc.fine1) v(xadc.fine2) v(xadc.fine3)
 + v(xadc.fine4) v(xadc.fine5) v(xadc.fine6) v(xadc.fine7)
+* The step governor (stepgov.inc) holds the step near 250 ps; with a 2 ns ceiling alone a step
+* landed just before a self-timed PHF edge and the solver stalled with 'Timestep too small'
 tran 100p $&tstop 0 2n uic
 rusage time
 wrdata sine.txt v(clk) v(valid) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_source)-v(vinn_source) i(vdda) v(rst_n) v(xadc.xcore.ap)-v(xadc.xcore.an) v(xadc.xcore.bp)-v(xadc.xcore.bn) v(xadc.xcore.phs)

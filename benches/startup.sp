@@ -22,7 +22,7 @@ xcapa4 vrefca 0 refcap
 
 * refload draws its 290 uA through the cold start, since RUN and CAL are low until the search
 vsenseload vrefca vloada 0
-xloada vloada ena 0 0 vdda 0 refload
+xloada vloada ena 0 0 0 vdda 0 refload
 
 * ramp case: supply 0 to full over 10 us with EN tied high
 vddb sb 0 pwl(0 0 10u {vdd})
@@ -36,7 +36,7 @@ xcapb1 vrefcb 0 refcap
 xcapb2 vrefcb 0 refcap
 xcapb3 vrefcb 0 refcap
 xcapb4 vrefcb 0 refcap
-xloadb vrefcb enb 0 0 vddb 0 refload
+xloadb vrefcb enb 0 0 0 vddb 0 refload
 
 * glitch case: after the start, EN drops for 50 ns at 6 us and for 300 ns at 10 us
 * LADEN falls with EN and returns one clock after it, as a reset of the controller does
@@ -53,7 +53,7 @@ xcapc1 vrefcc 0 refcap
 xcapc2 vrefcc 0 refcap
 xcapc3 vrefcc 0 refcap
 xcapc4 vrefcc 0 refcap
-xloadc vrefcc enc 0 0 vddc 0 refload
+xloadc vrefcc enc 0 0 0 vddc 0 refload
 
 .control
 save v(vrefca) v(vrefla) v(vrefcb) v(vreflb) v(vrefcc) v(vreflc) i(vdda) i(vsensea) i(vsenseload)

@@ -66,9 +66,12 @@ CDAC plates are shorted and held at the ladder's middle tap, so the trim codes d
 what drives the input during the start. You can therefore leave the input running.
 
 The CDAC reference VREFC carries the same charge at every conversion, because complement units
-switch whenever a CDAC unit does not. While no conversion runs (before the clock starts and
-under CAL), an internal load draws that charge's average current from VREFC, so the reference
-sees no step when conversions begin. This costs about 0.3 mW of the analog power at 80 MS/s.
+switch whenever a CDAC unit does not. While no conversion runs, an internal load draws that
+charge from VREFC, so the reference sees no step when conversions begin: a resistor of 290 uA
+before the clock starts, and under CAL two 1.9 pF MIM plates that charge from VREFC on the
+CDAC's own strobe, one on each edge, so that their draw follows the CDAC's over the corners
+(285, 313 and 258 uA at tt, ss and ff in a block run of the load alone, where the resistor
+draws 290, 252 and 321 uA). This costs about 0.3 mW of the analog power at 80 MS/s.
 
 Sleep and wake
 --------------
@@ -82,13 +85,24 @@ To wake, take SLEEP low and run CLK. EN rises on the first edge, the ladder clos
 and VALID rises with a valid code within 8 clocks. The band-gap core is reconnected to its hold
 node 80 clocks after the wake, and SLEEP is ignored until 100 clocks after the wake.
 
+The reference loop keeps its state through sleep, so its output comes back within a few
+millivolts at the wake (3.8, 2.6 and 8.2 mV at most from clock 3 to clock 40 after a 100 us
+sleep at tt, ss and ff, 13.7 mV after 1 ms at ff, in a block run of the reference with its
+load). The wake row is measured to hold (6 clocks, no wrong VALID code) after a 1 ms sleep at
+every corner, with the input alternating at 62.1 and 1.9 LSB and held at 62.1 LSB, and after a
+100 us sleep at every corner with the input held at 62.1 LSB. 1 ms is the longest sleep
+simulated; at the first valid code after it VREFC stands 12.7, 11.5 and 2.6 mV below its level
+before the sleep at tt, ss and ff.
+
 Specifications
 --------------
 
-The figures are from the schematic, in the CI run of the review's repairs that ``doc/runs.rst``
-records. The converter meets its code rows at tt and ff. At ss the slow ramp has one code 2 LSB
-off and the sine deck gives no code error, and the ss codes of the whole-converter decks are not
-the converged ones; ``signoff/pending`` gives each open row with its figure.
+The figures are from the schematic, in the pre-run of the refload repair that
+``doc/runs.rst`` records, except the wake and sleep-current rows, which are from the runs of
+the CI budget change, and the trim row, which is from the CI run of the review's repairs.
+The sine meets its code row at tt and ff and the slow ramp at every corner. At ss the sine deck
+gives no code error, and the ss codes of the whole-converter decks are not the converged ones;
+``signoff/pending`` gives each open row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -104,36 +118,44 @@ the converged ones; ``signoff/pending`` gives each open row with its figure.
      - 80 MS/s
    * - Analog supply power
      - tt, 1.2 V, 27 C, full-scale sine
-     - 1.175 mW (limit 1.2 mW)
+     - 1.165 mW (limit 1.2 mW)
    * - Analog sleep current
-     - ff, 1.32 V, 85 C, 100 us sleep
-     - 1.757 uA (limit 10 uA)
+     - ff, 1.32 V, 85 C, 1 ms sleep
+     - 1.934 uA (limit 10 uA)
    * - Largest code error, sine near Nyquist
      - tt / ss / ff
-     - 1 / no figure / 1 LSB (limit 1 LSB); at ss the plates move 6.7 mV during the hold, so
+     - 1 / no figure / 1 LSB (limit 1 LSB); at ss the plates move 6.4 mV during the hold, so
        no sampling delay is read
    * - Largest code error, slow ramp, 64 conversions on the ramp
      - tt / ss / ff
-     - 1 / 2 / 1 LSB (limit 1 LSB)
+     - 1 / 1 / 1 LSB (limit 1 LSB)
    * - First valid code after reset release
      - tt / ss / ff
-     - 86 / 128 / 86 clocks (limit 96); at ss the first valid code comes after 84, and a
-       2 LSB code on the ramp restarts the count
-   * - First valid code after a 100 us sleep
+     - 86 / 86 / 86 clocks (limit 96)
+   * - First valid code after a 1 ms sleep, input alternating at 62.1 and 1.9 LSB
      - tt / ss / ff
      - 6 / 6 / 6 clocks (limit 8), no wrong VALID code
+   * - First valid code after a 100 us sleep, input held at 62.1 LSB
+     - tt / ss / ff
+     - 6 / 6 / 6 clocks (limit 8), no wrong VALID code
+   * - First valid code after a 1 ms sleep, input held at 62.1 LSB
+     - tt / ss / ff
+     - 6 / 6 / 6 clocks (limit 8), no wrong VALID code
+   * - VREFC error after a wake, clocks 3 to 40 (refgen, refcap, refload and the cdac cells)
+     - tt / ss / ff, 100 us sleep; ff, 1 ms
+     - 3.8 / 2.6 / 8.2 mV; 13.7 mV
    * - Fine offset after trim, 16 samples
      - tt
      - 2.25 mV worst (limit 4 mV); 9.75 mV worst before trim
    * - Reference settling after EN or a slow supply ramp
      - tt / ss / ff
-     - 1330 / 1827 / 1104 ns (limit 1000 ns), with the refcap parts and refload on VREFC
+     - 562 / 876 / 432 ns (limit 1000 ns), with the refcap parts and refload on VREFC
    * - Reference settling after a 50 ns / 300 ns EN drop
      - tt / ss / ff
-     - 1214 / 1283 / 976 ns and 1301 / 1668 / 1035 ns
+     - 505 / 489 / 412 ns and 414 / 697 / 306 ns
    * - VREFC and VREFL step when HOLD falls after a wake
      - tt / ss / ff
-     - 0.37 / 0.47 / 0.70 mV and 0.35 / 0.49 / -0.18 mV
+     - 0.34 / 0.48 / -0.18 mV and 0.35 / 0.49 / -0.19 mV
    * - Least phase margin of the reference loops
      - tt / ss / ff
-     - 53.7 / 56.4 / 53.3 deg (limit 45 deg)
+     - 54.0 / 57.0 / 53.5 deg (limit 45 deg)

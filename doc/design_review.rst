@@ -59,7 +59,7 @@ the row of ``signoff/pending`` that keeps it open is named instead.
      - serious
      - Separate VREFC and VREFL buffers with held bias, ladder open at both ends, LADEN one
        clock after EN at a wake and one before it at sleep entry.
-     - ``wake`` bench: a sleep of 100 us, ``vrefc_wake_v`` and ``vrefc_drop_mv`` at the first
+     - ``wake`` bench: a sleep of 1 ms, ``vrefc_wake_v`` and ``vrefc_drop_mv`` at the first
        valid code, at every corner (row wake).
    * - R7
      - SLEEP during the cold start leaves partial trim codes and flags codes 9 LSB off.
@@ -231,8 +231,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
      - serious
      - The controller runs as XSPICE gates made by Yosys from the RTL, which roll back with
        a rejected timepoint; the wake input stays still through the sleep. The decks
-       integrate with trap and KLU at reltol 1e-3 (about 35 % less CPU time than gear with
-       Sparse) and raise their supplies in 15 ns. The profile and the attempts are in the
+       integrate with KLU at reltol 1e-3 (gear since the refgen sleep repair, with the step
+       governor) and raise their supplies in 15 ns. The profile and the attempts are in the
        note on the decks' CPU budget.
      - CPU time of every deck in ``doc/runs.rst``; ``signoff/pending`` row deck_cpu_time.
    * - B1
@@ -258,10 +258,11 @@ covers it, or the row of ``signoff/pending`` that keeps it open. The figures are
    * - B5
      - Unit drivers that drive high in sleep drain the held VREFC.
      - serious
-     - Built on branch vrefc-sleep-drivers with its own ``vrefc_sleep`` bench, and not merged
-       (note on VREFC in sleep).
-     - ``wake`` prints ``vrefc_drop_mv`` across the sleep; ``signoff/pending`` row
-       vrefc_sleep_drivers.
+     - In the design since the repair of the VREFC loop's sleep state: the step-down units
+       take their pull-up supply through a shared header that is off in sleep (note on VREFC
+       in sleep, note on the VREFC loop state lost in sleep).
+     - ``refwake`` prints the VREFC drift through the sleep and the error after the wake, at
+       every corner and after 1 ms at ff (rows wake_vrefc and wake_vrefc_long).
 
 Review of the corners work
 --------------------------
@@ -308,8 +309,9 @@ records and waveforms (C1 to C11). The figures of each run named here are in
      - Recorded, not mended. ``make converge`` runs a cut of the ramp deck (cold start and 24
        ramp codes) under several settings and compares their codes. At ss gear and trap at
        reltol 1e-4 give the same 119 codes; trap and gear at 1e-3 put 7 VALID codes one off,
-       trap at 2e-4 two, trap at 3e-4 none. At tt trap at 1e-3 gives the converged codes. Trap at
-       3e-4 stopped the tt ramp deck in CI, so the decks stay on trap at 1e-3
+       trap at 2e-4 two, trap at 3e-4 none. At tt trap and gear at 1e-3 give the converged codes.
+       Trap at 3e-4 stopped the tt ramp deck in CI, and trap at 1e-3 stopped three decks after
+       the refgen sleep repair, so the decks run gear at 1e-3 with the step held near 250 ps
        (``benches/integration.inc``, named in ``signoff/estero.toml``), and the ss code figures
        do not stand.
      - Convergence run in ``doc/runs.rst``; ``tests/test_agreement.tcl``;
@@ -347,23 +349,52 @@ records and waveforms (C1 to C11). The figures of each run named here are in
    * - C9
      - The reference starts and wakes too slowly.
      - serious
-     - Not mended here.
-     - ``startup`` bench; ``signoff/pending`` row startup.
+     - The park replica parks the VREFC buffer's gate at its level under refload (note on the
+       reference start-up under refload). Settling after EN is 562, 876 and 432 ns at tt, ss
+       and ff (limit 1000 ns).
+     - ``startup`` bench, rows startup, startup_en50 and startup_en300; ``refwake`` bench for
+       the wake.
    * - C10
      - CI had no room for the rest of the specification.
      - serious
      - The timing, calib, skew and cdac block benches are gone, and their figures come from
        the sine deck's saved nodes (``scripts/core_post.tcl``); cmp_coarse, cmp_fine and trim
        find their offsets by bisection on the input. The coarse bench still ramps in 20 mV
-       steps, and the decks run over the CPU bounds.
+       steps. The step governor brought the whole-converter decks to about 40 CPU minutes or
+       less, and the held-input wake runs moved to ``make wake-sweep``.
      - CPU per bench in ``doc/runs.rst``; ``signoff/pending`` rows deck_cpu_time and
        coarse_bench_grid.
    * - C11
      - The sine deck at tt stopped with 'Timestep too small' on a change of input frequency.
      - serious
      - Traced, not mended: the trapezoidal rule rings while the fine latches regenerate on a PHF
-       edge (PHF 59 mV over the supply at the last points), and the step collapses there. Gear at
-       1e-3 and trap at 1e-4 run the deck; neither is affordable or converged at every corner
-       (note on the sine deck's stall under the trapezoidal rule).
+       edge (PHF 59 mV over the supply at the last points), and the step collapses there. The
+       decks now run gear at 1e-3, about a third more Newton iterations, with the step held
+       near 250 ps while clocked by a step governor (``benches/stepgov.inc``); with a hard 1 ns
+       ceiling instead gear stopped the ramp deck at ff (note on the sine deck's stall under the
+       trapezoidal rule; note on the decks' CPU budget).
      - The 10-cycle sine deck of ``make converge``, outside CI; ``signoff/pending`` row
        sine_stall_trap.
+
+Findings after the corners work
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - After a wake VREFC was off by tens of millivolts: the loop's amplifier and gate drifted
+       in sleep, and refload's resistor, handing over at CAL's fall, drew about 20 % more than the
+       converting CDACs at ff, so the held level was high.
+     - serious
+     - refgen holds the loop's state through sleep; refload draws while calibrating with MIM
+       plates on PHD (note on the VREFC loop state lost in sleep).
+     - ``wake``, which sleeps 1 ms at every corner with the input alternating at 62.1 and
+       1.9 LSB (rows wake and wake_wrong_valid); ``make wake-sweep`` with the input held at 62.1
+       LSB after 100 us at every corner and 1 ms at ff; ``refwake``; ``refload``.

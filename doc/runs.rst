@@ -5,6 +5,168 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Runs of the CI budget change, 2026-12-23
+----------------------------------------
+
+The wake deck now holds its step near 250 ps while the converter is clocked with a 350 MHz
+quadrature pair on nodes of its own (a current into 1 pF each), whose truncation error sets
+steps of 210 to 270 ps, instead of a pulse train with 10 ps edges every 250 ps; it sleeps 1 ms,
+runs 24 clocks after the wake, and alternates its input at 62.1 and 1.9 LSB from the wake on,
+sitting at 62.1 LSB before it. The ramp and sine decks hold their step with the same pair, always on, under a
+2 ns ceiling. The runs below are ``signoff sim`` of those decks on the design of the refload
+repair, schematic, gear at reltol 1e-3 with KLU, 6 to 9 runs sharing the 8 cores; CPU is
+ngspice's total analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures (tt / ss / ff)
+   * - wake as CI runs it (``signoff sim`` of a scratch configuration with the bench's entry
+       and the sign-off corners)
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; sleep_ua 0.066 / 0.005 / 1.934;
+       vrefc_drop_mv 12.73 / 11.51 / 2.57. The codes read from the record after the wake are 62
+       and 1 at tt and 62 and 2 at ss (ideal 62 and 1). CPU 1,552 / 1,549 / 1,542 s
+   * - ``make wake-sweep`` (``signoff run sweeps/wake.toml``): input held at 62.1 LSB, 100 us
+       sleep at every corner and 1 ms at ff with 40 clocks after the wake
+     - SIGNOFF PASS, 4 of 4 rows. 100 us: wake_clocks 6 / 6 / 6, wake_wrong_valid 0 / 0 / 0,
+       CPU 1,236 / 1,226 / 1,237 s. 1 ms at ff: 6 clocks, 0 wrong codes, codes 61 and 62 after
+       the wake (one 57 before VALID rises), sleep_ua 1.933, CPU 1,833 s
+   * - the deck with the input held at 62.1 LSB and a 1 ms sleep at every corner, from a
+       ``signoff sim signoff/estero.toml wake`` started while the configuration still held the
+       held-input rows (24 clocks after the wake)
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; vrefc_drop_mv 9.66 / 8.54 / 0.49.
+       CPU 1,499 / 1,551 / 1,552 s. The same start gave its ff run with 40 clocks after the
+       wake, which was stopped before its end as a repeat of the sweep's run
+   * - sine with the step governor (``benches/stepgov.inc``) and a 2 ns ceiling instead of the
+       1 ns ceiling, copies of the deck as committed after these runs, one ``signoff sim`` a
+       corner
+     - code_error_max 1 / no figure / 1 (at ss the post exits with 1 as before: the plate moves
+       6.45 mV in the middle of its hold from 1069.095 to 1069.252 ns); delay_ps 155.4 / none /
+       167.6; analog_mw 1.1653 / 0.9886 / 1.4144; from the post logs fine_margin_ns 1.049 /
+       -0.434 / 1.706, cdac_margin_ns 0.445 / 0.111 / 0.758, coarse_margin_ns 0.719 / 0.617 /
+       0.745, cal_diff_max_uv 734.11 / 15,583.48 / 29.39, coarse_skew_ps -44.25 / -55.74 /
+       -31.35, vrefc_dip_k0_mv none kept / 6.14 / 8.96 (the tt run's folder was emptied by the
+       next run of the same bench before its other figures were read). CPU 1,564 / 1,744 /
+       1,817 s, against 2,254 / 2,218 / 2,256 s under the 1 ns ceiling
+   * - ramp with the step governor and a 2 ns ceiling instead of the 250 ps ceiling, as above
+     - code_error_max 1 / 1 / 1; codes_seen 64 / 55 / 64; cold_clocks 86 / 86 / 86;
+       cold_wrong_valid 0 / 0 / 0; fine_margin_ns 0.985 / -0.563 / 1.701; cdac_margin_ns
+       0.494 / 0.167 / 0.811. At ss and 100 MS/s: code_error_max 6 over 16 codes seen, no fine
+       margin, as before. CPU 2,193 / 2,403 / 2,462 s and 2,100 s at 100 MS/s, against 3,318 /
+       3,214 / 3,739 and 3,080 s under the ceilings. Under the 250 ps ceiling the tt run saw 58
+       codes, under the governor 64: codes at bin edges move with the integration
+   * - the first cut, input alternating and sitting at 1.9 LSB before the wake
+     - tt and ff 6 clocks, no wrong code (1,417 and 1,388 CPU s); at ss the deck stopped with
+       'Timestep too small' at 0.92 us, in the cold start ('cause unrecorded'). Sitting at 62.1
+       LSB before the wake, the cold start is the one that the held-input runs passed at every
+       corner
+
+Pre-run of the refload repair, 2026-12-22
+-----------------------------------------
+
+``signoff sim signoff/estero.toml ramp wake sine refwake startup hold -j 8`` on the design of
+the refload repair (refload's two MIM plates on PHD while calibrating), before its commit, on
+8 cores with up to three other runs; then ``signoff sim`` of loop, vrefc_load and refload at
+every corner and of coarse at ss. The whole-converter decks ran gear at reltol 1e-3 with KLU,
+the ramp and sine decks with steps capped at 1 ns and the wake deck with breakpoints every
+250 ps while clocked (``benches/integration.inc``); the ramp deck ran again with a 250 ps cap.
+The wake deck's gentler breakpoint trial is in the note on the decks' CPU budget. All figures
+are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures (tt / ss / ff)
+   * - sine
+     - code_error_max 1 / no figure / 1; delay_ps 156.4 / none / 168.3; analog_mw 1.1653 /
+       0.9886 / 1.4146; track_gain 0.99391 / 0.97021 / 0.99639. At ss the post exits with 1:
+       the plates move 6.44 mV in the middle of their hold at 1069.10 to 1069.25 ns, so signoff
+       takes no figure of that run. Its post log reads fine_margin_ns 1.026 / -0.434 / 1.658,
+       cdac_margin_ns 0.444 / 0.113 / 0.758, coarse_margin_ns 0.718 / 0.618 / 0.745,
+       cal_diff_max_uv 724.34 / 15,584.92 / 29.44, first_code_error 1 / 0 / 1,
+       coarse_skew_ps -44.50 / -55.68 / -31.38, alpha 0.8034 / 0.8190 / 0.7832,
+       vrefc_dip_k0_mv 7.73 / 6.14 / 8.96, k8 8.74 / 7.14 / 10.01, k15 7.79 / 6.18 / 9.00.
+       CPU 2,254 / 2,218 / 2,256 s (15,581 / 15,147 / 15,693 timepoints)
+   * - ramp
+     - code_error_max 1 / 1 / no figure; codes_seen 59 / 55 / none; cold_clocks 86 / 86 / none;
+       cold_wrong_valid 0 / 0 / none; fine_margin_ns 0.969 / -0.520 / none; cdac_margin_ns
+       0.494 / 0.164 / none. At ff the deck stopped with 'Timestep too small' at 1.798 us,
+       50 clocks into the ramp ('cause unrecorded'), after 18,572 timepoints. CPU 3,256 / 3,215 /
+       2,691 s to the stop. At ss and 100 MS/s: code_error_max 6 over 16 codes seen, no fine
+       margin (PHF does not rise between the sampling edges), 3,080 s
+   * - ramp, steps capped at 250 ps (copies of the deck as committed after this run, one
+       ``signoff sim`` a corner)
+     - code_error_max 1 / 1 / 1; codes_seen 58 / 54 / 64; cold_clocks 86 / 86 / 86;
+       cold_wrong_valid 0 / 0 / 0; fine_margin_ns 0.972 / -0.520 / 1.701; coarse_margin_ns
+       0.683 / 0.451 / 0.658; cdac_margin_ns 0.493 / 0.167 / 0.811. CPU 3,318 / 3,214 / 3,739 s
+       (24,153 / 23,173 / 24,598 timepoints). The 100 MS/s run was not repeated with this cap
+   * - wake, input alternating at 61.4 and 2.6 LSB, 100 us sleep
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; sleep_ua 0.066 / 0.006 / 1.911;
+       vrefc_drop_mv 4.64 / 5.39 / 0.64. CPU 6,149 / 6,121 / 6,360 s (81,990 / 81,026 /
+       82,199 timepoints: the 250 ps breakpoints, each edge 10 ps long, cost five times the
+       timepoints of the sine deck)
+   * - wake, input held at 62.1 LSB, 100 us sleep
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; codes 61 / 62 / 61 before and after
+       the sleep; vrefc_drop_mv 1.79 / 2.53 / -1.57. CPU 6,319 / 6,364 / 6,216 s. At tt the
+       post exited with 1: two timepoints after the sleep were printed with the same time
+       (1.0140051e-4 s); the figures at tt are the post script's reading of a copy of the
+       record with the 7 repeated times dropped (``SIGNOFF_DIR`` pointed at the copy)
+   * - wake, input held at 62.1 LSB, 1 ms sleep, ff
+     - no figure: ngspice had not finished after the bench's 120 minutes, and signoff stopped
+       it. A second ``signoff sim`` of the deck at ff (before its 16-digit print), with a
+       200-minute time-out in a
+       scratch configuration, gave wake_clocks 6 and wake_wrong_valid 0, codes 61 before the sleep and 61 and 62 after it,
+       in 7,106 CPU s
+   * - refwake
+     - wake_vrefc_error_mv 3.83 / 2.60 / 8.22 after 100 us, 13.72 after 1 ms at ff;
+       entry_step_mv 4.04 / 3.48 / 4.60; sleep_drift_mv -0.15 / -0.05 / +0.85, +8.08 after
+       1 ms at ff; zc_drift_mv 0.04 / -0.11 / 3.00, 34.5 after 1 ms
+   * - startup
+     - settle_ns 562.4 / 875.5 / 432.3; settle_en50_ns 505.3 / 488.7 / 411.6; settle_en300_ns
+       413.6 / 696.7 / 305.9; vrefc_v 0.8971 / 0.8907 / 0.9045
+   * - hold
+     - hold_droop_mv -2.00 / -1.43 / 10.51; vrefc_hold_step_mv 0.341 / 0.482 / -0.177;
+       vrefl_hold_step_mv 0.349 / 0.492 / -0.191; sleep_ua 0.0043 / 0.0004 / 0.218
+   * - loop
+     - phase_margin_deg 54.04 / 56.97 / 53.54
+   * - vrefc_load
+     - vrefc_load_mv 2.408 / 2.406 / 2.588
+   * - refload
+     - idle_load_ua 290.3 / 252.0 / 321.1 (the resistor); cal_load_ua 285.4 / 312.9 / 257.7
+       (the plates on PHD); run_leak_na 0.038 at ff; plate_low_mv below zero at every corner
+       (each plate reaches VREFC)
+   * - coarse, ss only
+     - stopped at 1.245 us with 'Timestep too small' on xbufclk.net1, during the ramp at
+       0.675 V; no figure
+
+Runs of the refload repair's first cut, on one corner each (refload alone on an ideal 0.9 V
+VREFC, 80 MHz PHD): one 51 x 51 um plate behind a 16 um pull-up drew 280.4, 282.7 and
+256.3 uA at tt, ss and ff, reaching 0.889, 0.816 and 0.901 V; with a 32 um pull-up on the
+NAND 251.6, 167.3 and 257.0 uA (0.48 V at ss), and with a buffer before it 255.5, 172.7 and
+257.3 uA. Two plates on the two PHD edges gave the figures of the refload row.
+
+Runs of the VREFC loop repair, 2026-12-22
+-----------------------------------------
+
+``signoff sim`` runs of the design of commits 7a2ff90 to 68ba0d1 (refgen holding the loop's
+state through sleep, the cdac header), before refload's plates; schematic, gear at reltol
+1e-3. Their folders were not kept, so only these figures remain.
+
+- refwake, commit ef03b34: wake_vrefc_error_mv 3.8 / 2.6 / 8.2 at tt / ss / ff and 13.6 after
+  1 ms at ff; with the previous refgen and cdac netlists in the same bench 45.9 / 31.2 / 22.0.
+- The full set of whole-converter decks with steps capped at 2 ns: ramp code_error_max
+  1 / 1 / 1, cold_clocks 86 at each corner, cold_wrong_valid 0; sine at tt code_error_max 1,
+  analog_mw 1.1659, delay_ps 156.2, cal_diff_max_uv 726; the ss sine post exited with 1 on the
+  plates' flatness; the ff sine deck and the ss wake deck stopped with 'Timestep too small' at
+  1.036 and 1.037 us. Wake with the input alternating: 6 clocks and no wrong code at tt and ff.
+  Input held at 62.1 LSB: 6 and 0 at tt and ss, 9 clocks and 3 wrong codes at ff; after 1 ms
+  at ff 6 and 0; sleep_ua at ff 1.88.
+- The ff sine deck with steps capped at 1 ns ran to its end, and the ss wake deck with
+  breakpoints every 250 ps gave 6 clocks and no wrong code; both settings went into commit
+  68ba0d1.
+
 CI run of the review's repairs, 2026-12-21
 ------------------------------------------
 

@@ -1,7 +1,8 @@
 # Convergence decks of the ss ramp cut and the second sine input
 #
 # Writes one folder a setting under the output folder, each with a cut of benches/ramp.sp (the
-# cold start and the first ramp codes, on the same ramp), the fixture and an integration file.
+# cold start and the first ramp codes, on the same ramp), the fixture, the step governor and an
+# integration file.
 # The folder ci keeps the integration file of the sign-off decks unchanged. The folder sine10
 # holds benches/sine.sp with 10 input cycles in 32 samples instead of 15, under the sign-off
 # setting, with the same nodes saved.
@@ -21,13 +22,6 @@ set settings {
     trap3   {.option reltol=1e-3 method=trap klu}
     gear3   {.option reltol=1e-3 method=gear klu}
     xmu3    {.option reltol=1e-3 method=trap xmu=0.3 klu}
-}
-    gear4 {.option reltol=1e-4 method=gear klu}
-    trap4 {.option reltol=1e-4 method=trap klu}
-    gear3 {.option reltol=1e-3 method=gear klu}
-    xmu3  {.option reltol=1e-3 method=trap xmu=0.3 klu}
-    trap3e4 {.option reltol=3e-4 method=trap klu}
-    trap2e4 {.option reltol=2e-4 method=trap klu}
 }
 
 # Read a file whole
@@ -75,6 +69,7 @@ foreach {name option} $settings {
     file mkdir $folder
     spill [file join $folder ramp.sp] $cut_deck
     file copy -force [file join $root benches converter.inc] [file join $folder converter.inc]
+    file copy -force [file join $root benches stepgov.inc] [file join $folder stepgov.inc]
     if {$option eq ""} {
         file copy -force [file join $root benches integration.inc] [file join $folder integration.inc]
     } else {
@@ -98,5 +93,6 @@ set folder [file join $out sine10]
 file mkdir $folder
 spill [file join $folder sine.sp] $sine
 file copy -force [file join $root benches converter.inc] [file join $folder converter.inc]
+file copy -force [file join $root benches stepgov.inc] [file join $folder stepgov.inc]
 file copy -force [file join $root benches integration.inc] [file join $folder integration.inc]
 puts "converge_decks: wrote $folder"

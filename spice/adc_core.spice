@@ -18,18 +18,18 @@ xbootn VINN AN BN CN GN PHS SAMPLE_EN VDD VSS bootswitch
 
 * CDACs; the N plates take the complementary decisions in mirrored order
 * CDAC_a: UP on P and DN on N step; CDAC_b: DN on P and UP on N step; the half unit steps on all four
-xcdacap AP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARSE15 COARSE14 COARSE13 COARSE12 COARSE11 COARSE10 COARSE9 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
-xcdacan AN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
-xcdacbp BP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARSE15 COARSE14 COARSE13 COARSE12 COARSE11 COARSE10 COARSE9 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
-xcdacbn BN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
+xcdacap AP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARSE15 COARSE14 COARSE13 COARSE12 COARSE11 COARSE10 COARSE9 VSS VSS VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacan AN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VDD VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacbp BP COARSE8 COARSE7 COARSE6 COARSE5 COARSE4 COARSE3 COARSE2 COARSE1 COARSE15 COARSE14 COARSE13 COARSE12 COARSE11 COARSE10 COARSE9 VDD VDD VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacbn BN QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VSS VSS VDD PHD CAL EN VREFC VDD VSS cdac
 xcal AP AN BP BN CAL EN T2 SAMPLE_EN VDD VSS calshort
 
 * complement units: each switches when its CDAC unit does not, so VREFC carries the same charge
 * at every code; their top plates sit at VSS
-xcdacdap VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
-xcdacdan VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
-xcdacdbp VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VDD VDD VDD PHD CAL VREFC VDD VSS cdac
-xcdacdbn VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VSS VSS VDD PHD CAL VREFC VDD VSS cdac
+xcdacdap VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VSS VSS VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacdan VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VDD VDD VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacdbp VSS QB8 QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB15 QB14 QB13 QB12 QB11 QB10 QB9 VDD VDD VDD PHD CAL EN VREFC VDD VSS cdac
+xcdacdbn VSS COARSE8 COARSE9 COARSE10 COARSE11 COARSE12 COARSE13 COARSE14 COARSE15 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 COARSE6 COARSE7 VSS VSS VDD PHD CAL EN VREFC VDD VSS cdac
 
 * VREFC reserve, one part at each CDAC's drivers
 xrefcap1 VREFC VSS refcap
@@ -37,8 +37,9 @@ xrefcap2 VREFC VSS refcap
 xrefcap3 VREFC VSS refcap
 xrefcap4 VREFC VSS refcap
 
-* stands in for the CDAC draw on VREFC while no conversion runs
-xrefload VREFC EN RUN CAL VDD VSS refload
+* stands in for the CDAC draw on VREFC while no conversion runs: a resistor before the clock
+* phases start, a 3.9 pF plate charged at each PHD rise while calibrating
+xrefload VREFC EN RUN CAL PHD VDD VSS refload
 
 * coarse flash
 xfront CP CN SP SN T2 PHS GP GN VDD VSS coarse_front

@@ -25,6 +25,7 @@ C {devices/ipin.sym} -600 -60 0 0 {name=p18 lab=DN}
 C {devices/ipin.sym} -600 -40 0 0 {name=p19 lab=OFF}
 C {devices/ipin.sym} -600 -20 0 0 {name=p20 lab=PHD}
 C {devices/ipin.sym} -600 0 0 0 {name=p21 lab=CAL}
+C {devices/ipin.sym} -600 10 0 0 {name=p25 lab=EN}
 C {devices/iopin.sym} -600 20 0 0 {name=p22 lab=VREFC}
 C {devices/iopin.sym} -600 40 0 0 {name=p23 lab=VDD}
 C {devices/iopin.sym} -600 60 0 0 {name=p24 lab=VSS}
@@ -338,16 +339,16 @@ C {devices/lab_pin.sym} 2000 680 0 0 {name=l198 lab=B_UP}
 T {unit Cu, 50 fF: one step is VREFC/36 on the plate} 2020 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 0 {name=MPA_HI9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 30 0 0 {name=l199 lab=B_HI9}
-C {devices/lab_pin.sym} 2270 -30 0 0 {name=l200 lab=VREFC}
+C {devices/lab_pin.sym} 2270 -30 0 0 {name=l200 lab=VH}
 C {devices/lab_pin.sym} 2230 0 0 0 {name=l201 lab=HI9}
 C {devices/lab_pin.sym} 2270 0 0 0 {name=l202 lab=VDD}
-T {track state hold at VREFC} 2280 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2280 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 150 0 0 {name=MPB_HI9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 180 0 0 {name=l203 lab=B_HI9}
-C {devices/lab_pin.sym} 2270 120 0 0 {name=l204 lab=VREFC}
+C {devices/lab_pin.sym} 2270 120 0 0 {name=l204 lab=VH}
 C {devices/lab_pin.sym} 2230 150 0 0 {name=l205 lab=G}
 C {devices/lab_pin.sym} 2270 150 0 0 {name=l206 lab=VDD}
-T {track state hold at VREFC} 2280 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2280 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 300 0 0 {name=MNA_HI9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 270 0 0 {name=l207 lab=B_HI9}
 C {devices/lab_pin.sym} 2270 330 0 0 {name=l208 lab=XN_HI9}
@@ -366,16 +367,16 @@ C {devices/lab_pin.sym} 2250 680 0 0 {name=l216 lab=B_HI9}
 T {unit Cu, 50 fF} 2270 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPA_HI10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l217 lab=B_HI10}
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l218 lab=VREFC}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l218 lab=VH}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l219 lab=HI10}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l220 lab=VDD}
-T {track state hold at VREFC} 2530 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2530 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 150 0 0 {name=MPB_HI10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 180 0 0 {name=l221 lab=B_HI10}
-C {devices/lab_pin.sym} 2520 120 0 0 {name=l222 lab=VREFC}
+C {devices/lab_pin.sym} 2520 120 0 0 {name=l222 lab=VH}
 C {devices/lab_pin.sym} 2480 150 0 0 {name=l223 lab=G}
 C {devices/lab_pin.sym} 2520 150 0 0 {name=l224 lab=VDD}
-T {track state hold at VREFC} 2530 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2530 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=MNA_HI10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 270 0 0 {name=l225 lab=B_HI10}
 C {devices/lab_pin.sym} 2520 330 0 0 {name=l226 lab=XN_HI10}
@@ -394,16 +395,16 @@ C {devices/lab_pin.sym} 2500 680 0 0 {name=l234 lab=B_HI10}
 T {unit Cu, 50 fF} 2520 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 0 0 0 {name=MPA_HI11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2770 30 0 0 {name=l235 lab=B_HI11}
-C {devices/lab_pin.sym} 2770 -30 0 0 {name=l236 lab=VREFC}
+C {devices/lab_pin.sym} 2770 -30 0 0 {name=l236 lab=VH}
 C {devices/lab_pin.sym} 2730 0 0 0 {name=l237 lab=HI11}
 C {devices/lab_pin.sym} 2770 0 0 0 {name=l238 lab=VDD}
-T {track state hold at VREFC} 2780 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2780 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 150 0 0 {name=MPB_HI11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2770 180 0 0 {name=l239 lab=B_HI11}
-C {devices/lab_pin.sym} 2770 120 0 0 {name=l240 lab=VREFC}
+C {devices/lab_pin.sym} 2770 120 0 0 {name=l240 lab=VH}
 C {devices/lab_pin.sym} 2730 150 0 0 {name=l241 lab=G}
 C {devices/lab_pin.sym} 2770 150 0 0 {name=l242 lab=VDD}
-T {track state hold at VREFC} 2780 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 2780 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 300 0 0 {name=MNA_HI11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2770 270 0 0 {name=l243 lab=B_HI11}
 C {devices/lab_pin.sym} 2770 330 0 0 {name=l244 lab=XN_HI11}
@@ -422,16 +423,16 @@ C {devices/lab_pin.sym} 2750 680 0 0 {name=l252 lab=B_HI11}
 T {unit Cu, 50 fF} 2770 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPA_HI12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l253 lab=B_HI12}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l254 lab=VREFC}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l254 lab=VH}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l255 lab=HI12}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l256 lab=VDD}
-T {track state hold at VREFC} 3030 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3030 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 150 0 0 {name=MPB_HI12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 180 0 0 {name=l257 lab=B_HI12}
-C {devices/lab_pin.sym} 3020 120 0 0 {name=l258 lab=VREFC}
+C {devices/lab_pin.sym} 3020 120 0 0 {name=l258 lab=VH}
 C {devices/lab_pin.sym} 2980 150 0 0 {name=l259 lab=G}
 C {devices/lab_pin.sym} 3020 150 0 0 {name=l260 lab=VDD}
-T {track state hold at VREFC} 3030 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3030 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MNA_HI12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 270 0 0 {name=l261 lab=B_HI12}
 C {devices/lab_pin.sym} 3020 330 0 0 {name=l262 lab=XN_HI12}
@@ -450,16 +451,16 @@ C {devices/lab_pin.sym} 3000 680 0 0 {name=l270 lab=B_HI12}
 T {unit Cu, 50 fF} 3020 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3250 0 0 0 {name=MPA_HI13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3270 30 0 0 {name=l271 lab=B_HI13}
-C {devices/lab_pin.sym} 3270 -30 0 0 {name=l272 lab=VREFC}
+C {devices/lab_pin.sym} 3270 -30 0 0 {name=l272 lab=VH}
 C {devices/lab_pin.sym} 3230 0 0 0 {name=l273 lab=HI13}
 C {devices/lab_pin.sym} 3270 0 0 0 {name=l274 lab=VDD}
-T {track state hold at VREFC} 3280 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3280 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3250 150 0 0 {name=MPB_HI13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3270 180 0 0 {name=l275 lab=B_HI13}
-C {devices/lab_pin.sym} 3270 120 0 0 {name=l276 lab=VREFC}
+C {devices/lab_pin.sym} 3270 120 0 0 {name=l276 lab=VH}
 C {devices/lab_pin.sym} 3230 150 0 0 {name=l277 lab=G}
 C {devices/lab_pin.sym} 3270 150 0 0 {name=l278 lab=VDD}
-T {track state hold at VREFC} 3280 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3280 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3250 300 0 0 {name=MNA_HI13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3270 270 0 0 {name=l279 lab=B_HI13}
 C {devices/lab_pin.sym} 3270 330 0 0 {name=l280 lab=XN_HI13}
@@ -478,16 +479,16 @@ C {devices/lab_pin.sym} 3250 680 0 0 {name=l288 lab=B_HI13}
 T {unit Cu, 50 fF} 3270 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPA_HI14 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 30 0 0 {name=l289 lab=B_HI14}
-C {devices/lab_pin.sym} 3520 -30 0 0 {name=l290 lab=VREFC}
+C {devices/lab_pin.sym} 3520 -30 0 0 {name=l290 lab=VH}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l291 lab=HI14}
 C {devices/lab_pin.sym} 3520 0 0 0 {name=l292 lab=VDD}
-T {track state hold at VREFC} 3530 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3530 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 150 0 0 {name=MPB_HI14 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 180 0 0 {name=l293 lab=B_HI14}
-C {devices/lab_pin.sym} 3520 120 0 0 {name=l294 lab=VREFC}
+C {devices/lab_pin.sym} 3520 120 0 0 {name=l294 lab=VH}
 C {devices/lab_pin.sym} 3480 150 0 0 {name=l295 lab=G}
 C {devices/lab_pin.sym} 3520 150 0 0 {name=l296 lab=VDD}
-T {track state hold at VREFC} 3530 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3530 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 300 0 0 {name=MNA_HI14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 270 0 0 {name=l297 lab=B_HI14}
 C {devices/lab_pin.sym} 3520 330 0 0 {name=l298 lab=XN_HI14}
@@ -506,16 +507,16 @@ C {devices/lab_pin.sym} 3500 680 0 0 {name=l306 lab=B_HI14}
 T {unit Cu, 50 fF} 3520 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 0 0 0 {name=MPA_HI15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 30 0 0 {name=l307 lab=B_HI15}
-C {devices/lab_pin.sym} 3770 -30 0 0 {name=l308 lab=VREFC}
+C {devices/lab_pin.sym} 3770 -30 0 0 {name=l308 lab=VH}
 C {devices/lab_pin.sym} 3730 0 0 0 {name=l309 lab=HI15}
 C {devices/lab_pin.sym} 3770 0 0 0 {name=l310 lab=VDD}
-T {track state hold at VREFC} 3780 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3780 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 150 0 0 {name=MPB_HI15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 180 0 0 {name=l311 lab=B_HI15}
-C {devices/lab_pin.sym} 3770 120 0 0 {name=l312 lab=VREFC}
+C {devices/lab_pin.sym} 3770 120 0 0 {name=l312 lab=VH}
 C {devices/lab_pin.sym} 3730 150 0 0 {name=l313 lab=G}
 C {devices/lab_pin.sym} 3770 150 0 0 {name=l314 lab=VDD}
-T {track state hold at VREFC} 3780 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 3780 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3750 300 0 0 {name=MNA_HI15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 270 0 0 {name=l315 lab=B_HI15}
 C {devices/lab_pin.sym} 3770 330 0 0 {name=l316 lab=XN_HI15}
@@ -534,16 +535,16 @@ C {devices/lab_pin.sym} 3750 680 0 0 {name=l324 lab=B_HI15}
 T {unit Cu, 50 fF} 3770 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MPA_DN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l325 lab=B_DN}
-C {devices/lab_pin.sym} 4020 -30 0 0 {name=l326 lab=VREFC}
+C {devices/lab_pin.sym} 4020 -30 0 0 {name=l326 lab=VH}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l327 lab=DN}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l328 lab=VDD}
-T {track state hold at VREFC} 4030 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 4030 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 150 0 0 {name=MPB_DN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 180 0 0 {name=l329 lab=B_DN}
-C {devices/lab_pin.sym} 4020 120 0 0 {name=l330 lab=VREFC}
+C {devices/lab_pin.sym} 4020 120 0 0 {name=l330 lab=VH}
 C {devices/lab_pin.sym} 3980 150 0 0 {name=l331 lab=G}
 C {devices/lab_pin.sym} 4020 150 0 0 {name=l332 lab=VDD}
-T {track state hold at VREFC} 4030 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 4030 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=MNA_DN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 270 0 0 {name=l333 lab=B_DN}
 C {devices/lab_pin.sym} 4020 330 0 0 {name=l334 lab=XN_DN}
@@ -562,16 +563,16 @@ C {devices/lab_pin.sym} 4000 680 0 0 {name=l342 lab=B_DN}
 T {unit Cu, 50 fF} 4020 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4250 0 0 0 {name=MPA_OFF l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4270 30 0 0 {name=l343 lab=B_OFF}
-C {devices/lab_pin.sym} 4270 -30 0 0 {name=l344 lab=VREFC}
+C {devices/lab_pin.sym} 4270 -30 0 0 {name=l344 lab=VH}
 C {devices/lab_pin.sym} 4230 0 0 0 {name=l345 lab=OFF}
 C {devices/lab_pin.sym} 4270 0 0 0 {name=l346 lab=VDD}
-T {track state hold at VREFC} 4280 -10 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 4280 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4250 150 0 0 {name=MPB_OFF l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4270 180 0 0 {name=l347 lab=B_OFF}
-C {devices/lab_pin.sym} 4270 120 0 0 {name=l348 lab=VREFC}
+C {devices/lab_pin.sym} 4270 120 0 0 {name=l348 lab=VH}
 C {devices/lab_pin.sym} 4230 150 0 0 {name=l349 lab=G}
 C {devices/lab_pin.sym} 4270 150 0 0 {name=l350 lab=VDD}
-T {track state hold at VREFC} 4280 140 0 0 0.15 0.15 {}
+T {track state hold at VREFC, through the sleep header} 4280 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4250 300 0 0 {name=MNA_OFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4270 270 0 0 {name=l351 lab=B_OFF}
 C {devices/lab_pin.sym} 4270 330 0 0 {name=l352 lab=XN_OFF}
@@ -596,3 +597,21 @@ C {sg13g2_pr/cap_cpara.sym} 5250 650 0 0 {name=CWT model=cparasitic C=20f spicep
 C {devices/lab_pin.sym} 5250 620 0 0 {name=l369 lab=TOP}
 C {devices/lab_pin.sym} 5250 680 0 0 {name=l370 lab=VSS}
 T {top-plate route across 19 units} 5270 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -300 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -270 0 0 {name=l371 lab=ENBC}
+C {devices/lab_pin.sym} 5480 -300 0 0 {name=l372 lab=EN}
+C {devices/lab_pin.sym} 5520 -330 0 0 {name=l373 lab=VDD}
+C {devices/lab_pin.sym} 5520 -300 0 0 {name=l374 lab=VDD}
+T {sleep inverter} 5530 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 -150 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -180 0 0 {name=l375 lab=ENBC}
+C {devices/lab_pin.sym} 5480 -150 0 0 {name=l376 lab=EN}
+C {devices/lab_pin.sym} 5520 -120 0 0 {name=l377 lab=VSS}
+C {devices/lab_pin.sym} 5520 -150 0 0 {name=l378 lab=VSS}
+T {sleep inverter} 5530 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 0 0 0 {name=MPH l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5520 30 0 0 {name=l379 lab=VH}
+C {devices/lab_pin.sym} 5480 0 0 0 {name=l380 lab=ENBC}
+C {devices/lab_pin.sym} 5520 -30 0 0 {name=l381 lab=VREFC}
+C {devices/lab_pin.sym} 5520 0 0 0 {name=l382 lab=VDD}
+T {64/0.13 um sleep header of the step-down units, shared by nine: 70 ohm, so their bottom plates stay at VREFC in track and at PHD; gate 0.4 V above VREFC in sleep} 5530 -10 0 0 0.15 0.15 {}

@@ -96,12 +96,11 @@ Still open
   At tt the charge now ends while the band-gap is still on its plateau near 0.81 V. VREFC then
   follows the hold node up with about 10 mV of overshoot.
 
-Not in the design
-  The loaded park was merged with the bootstrapped coarse tie and the sleep repair and run in
-  the whole converter (branch merged-repairs, see the run records). There the sine and ramp
-  decks stopped at tt with 'Timestep too small' under trap, at 1.06 and 1.56 us. A copy of the
-  merged design with the previous cdac, so with refgen's sleep stacks and loaded park and the
-  coarse tie as its only changes, stopped the same way at 0.90 us. The design keeps the
-  previous refgen, and the park is on branch refgen-load-park until the stall is understood.
-  With the park and the sleep repair but the previous coarse tie, the same deck stopped at
-  1.60 us, in its last clock. The park alone has not yet been run in the whole converter.
+In the design
+  The loaded park was first merged with the bootstrapped coarse tie and the sleep repair
+  (branch merged-repairs, see the run records), where the sine and ramp decks stopped at tt
+  with 'Timestep too small' under trap. It came into the design with the repair of the VREFC
+  loop's sleep state (note on the VREFC loop state lost in sleep), and the decks now run gear
+  at reltol 1e-3 with capped steps. The startup bench gives 562, 876 and 432 ns at tt, ss and
+  ff, and 505, 489 and 412 ns after a 50 ns EN drop and 414, 697 and 306 ns after a 300 ns
+  drop (schematic, the pre-run of the refload repair in the run records).

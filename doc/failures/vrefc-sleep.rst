@@ -69,15 +69,13 @@ Cost
   in sleep at ff rises from 0.26 to 0.32 uA. The new path runs from VDD through refgen's upper
   header into the grounded middle node.
 
-Not in the design
-  This repair was merged with the bootstrapped coarse tie and the loaded park of refgen and run
-  in the whole converter (branch merged-repairs, see the run records), where the sine and ramp
-  decks stopped at tt under trap. The stall has not been traced to one of the three, so the
-  design keeps the previous cdac and refgen, and this repair with its vrefc_sleep bench is on
-  branch vrefc-sleep-drivers.
-  Copies of the tt sine deck with this repair and the tie stopped at 1.27 us, and with this
-  repair and the park, without the tie, at 1.60 us, in the deck's last clock. This repair alone
-  has not yet been run in the whole converter.
-  In the run of the merged repairs the cdac bench's code-0 dip read 3.01, 2.03 and 3.11 mV at
-  tt, ss and ff, where the design as it stands gives 2.33, 1.46 and 2.86 mV and this repair
-  alone gave 2.37 mV at tt, so the rise at tt came with the other repairs and was not traced.
+In the design
+  This repair was first merged with the bootstrapped coarse tie and the loaded park of refgen
+  (branch merged-repairs, see the run records), where the sine and ramp decks stopped at tt
+  under trap. It came into the design with the repair of the VREFC loop's sleep state (note on
+  the VREFC loop state lost in sleep), with one change: the step-down units of a cdac cell
+  share one 64/0.13 um header, since an 8 um header per cell lowered the sine deck's track gain.
+  The decks now run gear, under which the merged design runs at tt. The vrefc_sleep bench
+  stayed on branch vrefc-sleep-drivers; the refwake bench prints the VREFC drift through a
+  sleep with these cells (-0.15, -0.05 and +0.79 mV over 100 us at tt, ss and ff, and +7.5 mV
+  over 1 ms at ff, schematic, commit ef03b34).
