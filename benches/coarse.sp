@@ -28,8 +28,11 @@
 .csparam start={(wake - 1) * period}
 .csparam stop={stop}
 
-* Relax reltol to 1e-3 to hold the bench's CPU time down; its convergence has not been compared at 1e-4
-.option reltol=1e-3
+* Relax reltol to 1e-3 to hold the bench's CPU time down; its convergence has not been compared at 1e-4.
+* Solve with KLU and hold the step near 250 ps with the step governor: with Sparse and a 1 ns
+* ceiling alone the bench stopped with 'Timestep too small' at every corner
+.option reltol=1e-3 klu
+.include stepgov.inc
 
 * Raise the supply from zero, with the references enabled
 vdd vdd 0 pwl(0 0 5n {vdd})
@@ -42,8 +45,11 @@ vhold hold 0 0
 * conversions at ss that come before that are all below comparator 1.
 vclken clken 0 pwl(0 0 {wake * period} 0 {wake * period + 100p} {vdd})
 
-* Clock through a kit buffer, held high in track through the wait
-vclk clk_source 0 pulse({vdd} 0 {(wake + 0.5) * period} 50p 50p {period / 2 - 50p} {period})
+* Clock through a kit buffer, held high in track through the wait. The high level rises with
+* the supply; held at the full supply while the buffer's own supply ramped, the ss run stopped
+* with 'Timestep too small' on the clock at 1.08 us
+vclkup clk_up 0 pwl(0 0 5n {vdd})
+vclk clk_source clk_up pulse(0 {-vdd} {(wake + 0.5) * period} 50p 50p {period / 2 - 50p} {period})
 xbufclk clk clk_source vdd 0 sg13g2_buf_1
 
 * differential ramp at one common mode, then again at the other

@@ -1,4 +1,4 @@
-* Step governor of the ramp and sine decks
+* Step governor of the ramp, sine and coarse decks
 *
 * A 350 MHz quadrature pair, each a current into 1 pF on a node of its own, holds the time step
 * at 210 to 270 ps through its truncation error (gear at reltol 1e-3), without breakpoints.

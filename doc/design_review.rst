@@ -309,7 +309,9 @@ records and waveforms (C1 to C11). The figures of each run named here are in
      - Recorded, not mended. ``make converge`` runs a cut of the ramp deck (cold start and 24
        ramp codes) under several settings and compares their codes. At ss gear and trap at
        reltol 1e-4 give the same 119 codes; trap and gear at 1e-3 put 7 VALID codes one off,
-       trap at 2e-4 two, trap at 3e-4 none. At tt trap and gear at 1e-3 give the converged codes.
+       trap at 2e-4 two, trap at 3e-4 none. At tt trap and gear at 1e-3 gave the converged codes,
+       and on the design of the CI budget change gear at 1e-3 with the step governor gives the
+       same VALID codes as trap at 1e-4.
        Trap at 3e-4 stopped the tt ramp deck in CI, and trap at 1e-3 stopped three decks after
        the refgen sleep repair, so the decks run gear at 1e-3 with the step held near 250 ps
        (``benches/integration.inc``, named in ``signoff/estero.toml``), and the ss code figures
@@ -398,3 +400,10 @@ Findings after the corners work
      - ``wake``, which sleeps 1 ms at every corner with the input alternating at 62.1 and
        1.9 LSB (rows wake and wake_wrong_valid); ``make wake-sweep`` with the input held at 62.1
        LSB after 100 us at every corner and 1 ms at ff; ``refwake``; ``refload``.
+   * - D2
+     - The coarse bench stopped with 'Timestep too small' at every corner, so no coarse
+       threshold was read.
+     - serious
+     - KLU, the step governor, and a clock source that rises with the supply (note on the
+       coarse bench's stops).
+     - ``coarse`` bench, rows coarse_error_cm675 and coarse_error_cm725.

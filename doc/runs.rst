@@ -5,6 +5,69 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+CI run of the CI budget change, 2026-12-23
+------------------------------------------
+
+``.ci/run`` in a fresh clone of commit f4eed4b, with an empty HOME and ``../shared`` beside it,
+on 8 cores that also carried up to three other runs (the tt convergence runs, the wake deck on
+the earlier cells, the coarse trials below). It took 3,575 s (59.6 minutes) and ended with
+exit status 0: 1374 unit tests passed, the lock check passed, and ``signoff run`` ended
+SIGNOFF OPEN (spec 20 of 43 items passed, every failed item on ``signoff/pending``). All
+figures are from the schematic; the whole-converter decks ran gear at reltol 1e-3 with the
+step governor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures (tt / ss / ff)
+   * - sine
+     - code_error_max 1 / no figure / 1 (at ss the post exits with 1: the plate moves 6.45 mV
+       in the middle of its hold from 1069.095 to 1069.252 ns); delay_ps 155.4 / none / 167.6;
+       analog_mw 1.1653 / 0.9886 / 1.4144; fine_margin_ns 1.049 / -0.434 / 1.706;
+       cdac_margin_ns 0.445 / 0.111 / 0.758; coarse_margin_ns 0.719 / 0.617 / 0.745;
+       cal_diff_max_uv 734.11 / 15,583.48 / 29.39; first_code_error 1 / 0 / 1; coarse_skew_ps
+       -44.25 / -55.74 / -31.35; vrefc_dip_k0_mv 7.73 / 6.14 / 8.96, k8 8.74 / 7.13 / 10.01,
+       k15 7.79 / 6.18 / 9.00 (the ss figures from its post log)
+   * - ramp
+     - code_error_max 1 / 1 / 1; codes_seen 64 / 55 / 64; cold_clocks 86 / 86 / 86;
+       cold_wrong_valid 0 / 0 / 0; fine_margin_ns 0.985 / -0.563 / 1.701; at ss and 100 MS/s
+       code_error_max 6 over 16 codes seen and no fine or CDAC margin (PHF does not rise
+       between 855.134 and 865.134 ns), so the stretch row rate_100 has no figure
+   * - wake (1 ms sleep, input alternating at 62.1 and 1.9 LSB)
+     - wake_clocks 6 / 6 / 6; wake_wrong_valid 0 / 0 / 0; sleep_ua 0.066 / 0.005 / 1.934;
+       vrefc_drop_mv 12.73 / 11.51 / 2.57
+   * - trim (16 samples at tt)
+     - offset_after_mv 2.25 worst (0.25 to 2.25); offset_before_mv 1.75 to 9.75
+   * - loop, startup, hold
+     - phase_margin_deg 54.04 / 56.97 / 53.54; settle_ns 562.4 / 875.5 / 432.3, after a
+       50 ns EN drop 505.3 / 488.7 / 411.6, after 300 ns 413.6 / 696.7 / 305.9; hold_droop_mv
+       -2.00 / -1.43 / 10.51, HOLD release steps 0.34 / 0.48 / -0.18 mV (VREFC) and 0.35 /
+       0.49 / -0.19 mV (VREFL)
+   * - vrefc_load, refwake, refload
+     - vrefc_load_mv 2.408 / 2.406 / 2.588; wake_vrefc_error_mv 3.83 / 2.60 / 8.22 and 13.72
+       after 1 ms at ff; idle_load_ua 290.3 / 252.0 / 321.1, cal_load_ua 285.4 / 312.9 /
+       257.7, plate_low_mv -3.98 / -3.08 / -4.53
+   * - coarse
+     - no figure: the deck stopped with 'Timestep too small' at 6.0 ns at tt and 1.245 us at
+       ss on the clock buffer's inner node, and at 91 ns at ff on the band-gap's PNP
+   * - cmp_coarse, cmp_fine, ctrl_smoke
+     - sign errors 0, decision 658 / 997 / 547 ps, offset -0.19 mV at each corner; trim step
+       2.05 / 1.42 / 2.75 mV; code misses 0
+
+CPU per run (ngspice's total analysis time for the whole-converter decks, run folder times
+for the rest): ramp 2,327 / 2,293 / 2,319 s and 1,614 s at 100 MS/s; sine 1,720 / 1,678 /
+1,686 s; wake 1,703 / 1,706 / 1,403 s; trim 38 to 57 s a sample; refload about 100 s,
+refwake 41 to 46 s and 210 s for the 1 ms sleep, startup 128 to 138 s, the other blocks
+under 35 s each; coarse 13, 266 and 18 s to its stops. About 21,000 CPU s in all.
+
+The coarse deck was then mended (KLU, the step governor, and a clock source whose high level
+rises with the supply) and run with ``signoff sim`` of a scratch configuration at each corner
+on copies of the deck as committed after this run: err_max_cm675_mv 10.13 / 20.13 / 20.07 and
+err_max_cm725_mv 10.13 / 10.12 / 20.07 (bound 25 mV), alpha 0.8068 / 0.8249 / 0.7877, in 659
+/ 673 / 651 s. With KLU and the governor but the clock source held at the full supply from
+the start, the ss run stopped with 'Timestep too small' on the clock at 1.083 us.
+
 Runs of the CI budget change, 2026-12-23
 ----------------------------------------
 
@@ -56,6 +119,20 @@ ngspice's total analysis time.
        margin, as before. CPU 2,193 / 2,403 / 2,462 s and 2,100 s at 100 MS/s, against 3,318 /
        3,214 / 3,739 and 3,080 s under the ceilings. Under the 250 ps ceiling the tt run saw 58
        codes, under the governor 64: codes at bin edges move with the integration
+   * - the wake deck as CI runs it, at tt, on the cells of commit 3270430 (before the repair
+       of the VREFC loop's sleep state and refload's plates), in a work tree of that commit
+       with this wake deck and integration file
+     - wake_clocks 10 (limit 8), wake_wrong_valid 1, VREFC 26.8 mV above its level before the
+       sleep at the first valid code; 1,353 CPU s. The CI deck thus fails the design before
+       the repair
+   * - convergence at tt (``tclsh scripts/converge_decks.tcl build/converge 24``, then
+       ``signoff sim sweeps/converge.toml ramp_SETTING --corner tt`` for ci, trap4 and gear4,
+       and ``scripts/converge_compare.tcl`` against trap4): the cut of the ramp deck (cold start
+       and 24 ramp codes) with the step governor in every setting
+     - ci (gear at reltol 1e-3, the decks' setting) against trap at reltol 1e-4: 118
+       conversions, 4 codes differ (largest 5), all before VALID rises (first at 906.35 ns),
+       0 VALID codes differ. gear at reltol 1e-4 against trap at reltol 1e-4: all 118 codes
+       the same. CPU 1,646 s (ci), 2,725 s (trap4) and 3,663 s (gear4)
    * - the first cut, input alternating and sitting at 1.9 LSB before the wake
      - tt and ff 6 clocks, no wrong code (1,417 and 1,388 CPU s); at ss the deck stopped with
        'Timestep too small' at 0.92 us, in the cold start ('cause unrecorded'). Sitting at 62.1

@@ -27,11 +27,10 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
-names the bench of `signoff/estero.toml` that made it, and all come from the pre-run of the
-refload repair that `doc/runs.rst` records (`signoff sim` of every bench that the repair
-touches, at every corner, on the design as committed), except the rows marked with the earlier
-run they come from. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V,
-85 C).
+names the bench that made it. All come from the CI run of commit f4eed4b that `doc/runs.rst`
+records, except the rows marked with the run they come from (the held-input wake rows from
+`make wake-sweep`, the coarse rows from one `signoff sim` a corner of the coarse deck as it now
+stands). The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -43,38 +42,38 @@ run they come from. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff 
 | The same, input held at 62.1 LSB, 100 us sleep (make wake-sweep) | 8 clocks (project) | 6 | 6 | 6 |
 | The same, input held at 62.1 LSB, 1 ms sleep (make wake-sweep at ff; signoff sim at tt, ss) | 8 clocks (project) | 6 | 6 | 6 |
 | Analog sleep current, 1 ms sleep (wake) | 10 uA | | | 1.934 |
-| Trim residual / offset before trim, 16 samples (trim, earlier CI run) | 4 mV / printed | 2.25 / 9.75 worst | | |
+| Trim residual / offset before trim, 16 samples (trim) | 4 mV / printed | 2.25 / 9.75 worst | | |
 | Least phase margin (loop) | 45 deg | 54.04 | 56.97 | 53.54 |
 | Reference settling with refload (startup) | 1000 ns | 562 | 876 | 432 |
 | Settling after a 50 ns / 300 ns EN drop (startup) | 1000 ns (project) | 505 / 414 | 489 / 697 | 412 / 306 |
 | VREFC / VREFL step at HOLD release (hold) | 4.5 mV (project) | 0.34 / 0.35 | 0.48 / 0.49 | 0.18 / 0.19 |
 | VREFC error after a 100 us wake, clocks 3 to 40 (refwake) | printed | 3.83 | 2.60 | 8.22 (13.7 after 1 ms) |
 | Wrong VALID codes after wake / from cold start | 0 (project) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Fine decision to CLK rise (sine) | 0.5 ns (project) | 1.026 | -0.434 in the void ss post | 1.658 |
-| CDAC settled before PHF (sine) | 0.1 ns (project) | 0.444 | 0.113 in the void ss post | 0.758 |
-| Coarse sampling skew (sine) | 30 ps (project) | 44.5 | 55.7 in the void ss post | 31.4 |
-| Differential input under CAL (sine) | 100 uV (project) | 724 | 15,585 in the void ss post | 29.4 |
+| Fine decision to CLK rise (sine) | 0.5 ns (project) | 1.049 | -0.434 in the void ss post | 1.706 |
+| CDAC settled before PHF (sine) | 0.1 ns (project) | 0.445 | 0.111 in the void ss post | 0.758 |
+| Coarse sampling skew (sine) | 30 ps (project) | 44.3 | 55.7 in the void ss post | 31.4 |
+| Differential input under CAL (sine) | 100 uV (project) | 734 | 15,583 in the void ss post | 29.4 |
 | VREFC dip after PHD, code 0 / 15 (sine) | 2.5 mV (project) | 7.73 / 7.79 | 6.14 / 6.18 in the void ss post | 8.96 / 9.00 |
-| Coarse threshold error at 0.675 V (coarse, before the sleep repair) | 25 mV (project) | 10.1 | no figure (deck stops) | 20.1 |
+| Coarse threshold error at 0.675 / 0.725 V common mode (coarse, 20 mV grid) | 25 mV (project) | 10.1 / 10.1 | 20.1 / 10.1 | 20.1 / 20.1 |
 | SNDR from the model, model agreement, logic, flow | | not built | | |
 
 At ss the sine deck's post script exits with an error, because the plates move 6.4 mV in the
 middle of a hold there and the sampling-delay read asks for 3.125 mV, so signoff takes none of
 that run's figures; the ss figures marked above are read from its post log and stand for
-nothing. The ramp and sine figures above were made under hard step ceilings (250 ps and
-1 ns); the decks now hold their step with the step governor, under which the same rows read the
-same (code error 1 at every corner of the ramp and at tt and ff of the sine, in the runs of the
-CI budget change). The wake rows come from the runs of the
-CI budget change (`doc/runs.rst`): no wrong VALID code follows any of those wakes, and the codes
-read from the records after a wake are within one code of ideal. No sleep longer than 1 ms has
-been simulated.
+nothing. The coarse errors are read on a 20 mV ramp grid, on which every odd comparator's
+ideal threshold falls on a sample, so they carry +/-10 mV of grid error (`signoff/pending` row
+coarse_bench_grid). No wrong VALID code follows any of the wakes above, and the codes read
+from three of their records after the wake (tt and ss alternating, ff held for 1 ms) are within
+one code of ideal. No sleep longer than 1 ms has been simulated.
 
 The whole-converter decks integrate with gear at reltol 1e-3 (`benches/integration.inc`) and
 hold their step near 250 ps while the converter is clocked with a step governor
 (`benches/stepgov.inc`): a 350 MHz quadrature pair on nodes of its own, whose truncation error
 sets the step without breakpoints. The convergence run (`make converge`, recorded in
 `doc/runs.rst`) compares settings at reltol 1e-3 with gear and trap at reltol 1e-4 on a cut of
-the ramp deck. At ss the codes do not agree: on the design of that run 7 of the cut's 119 codes
+the ramp deck. At tt, on the design as it stands and with the governor, no VALID code of the
+cut differs from trap at reltol 1e-4 (4 of 118 codes differ, all before VALID rises). At ss
+the codes do not agree: on the design of that run 7 of the cut's 119 codes
 were one off, because the fine outputs settle within a few hundred ps of CLK rise at ss and
 PHF's edge moves with the integration error. The ss code figures above therefore do not stand
 (`signoff/pending` row ss_convergence). Trap at reltol 1e-3 stopped the sine deck at tt, the
@@ -95,13 +94,14 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 
     make test
 
-The sign-off run needs about 26,000 CPU seconds, about an hour on 8 cores, at the 60 minutes
-that CI must keep to (`signoff/pending` row deck_cpu_time): each whole-converter deck simulates
-about 3,300 transistors for over a hundred clock periods, the sine and wake decks in about
-26 to 30 CPU minutes and the ramp deck in 37 to 41. `make wake-sweep` runs the wake with the
-input held near the top of the range (four runs of 20 to 31 CPU minutes), and `make converge`
-the convergence comparison; both run outside CI, the latter one core for 30 to 90 minutes a
-setting.
+The sign-off run needs about 23,000 CPU seconds. `.ci/run` of commit f4eed4b took 59.6 minutes
+on 8 cores that also carried up to three other runs, at the 60 minutes that CI must keep to
+(`signoff/pending` row deck_cpu_time): each whole-converter deck simulates about 3,300
+transistors for over a hundred clock periods, the wake deck in 23 to 29 CPU minutes, the sine
+deck in 28 to 29 and the ramp deck in 38 to 39 (27 at 100 MS/s). `make wake-sweep` runs the
+wake with the input held near the top of the range (four runs of 20 to 31 CPU minutes), and
+`make converge` the convergence comparison; both run outside CI, the latter one core for 30 to
+90 minutes a setting.
 
 The project needs these tools on the path: ngspice 45 with XSPICE, xschem, Yosys (which
 turns the controller RTL into the XSPICE gates that the decks simulate), Icarus Verilog (the
