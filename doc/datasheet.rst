@@ -97,8 +97,8 @@ before the sleep at tt, ss and ff.
 Specifications
 --------------
 
-The figures are from the schematic, in the CI run of commit f4eed4b that ``doc/runs.rst``
-records, except the wake rows with the input held at 62.1 LSB, which are from ``make
+The figures are from the schematic, in the CI runs of commits f4eed4b and 7179efa that
+``doc/runs.rst`` records (the same figures in both), except the wake rows with the input held at 62.1 LSB, which are from ``make
 wake-sweep`` and the runs of the CI budget change.
 The sine meets its code row at tt and ff and the slow ramp at every corner. At ss the sine deck
 gives no code error, and the ss codes of the whole-converter decks are not the converged ones;

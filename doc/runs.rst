@@ -5,6 +5,19 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+CI run of the coarse bench repair, 2026-12-23
+---------------------------------------------
+
+``.ci/run`` in a fresh clone of commit 7179efa, with an empty HOME and ``../shared`` beside it,
+on 8 cores with no other run. It took 3,922 s (65.4 minutes), over the 60 minutes that CI must
+keep to, and ended with exit status 0: 1374 unit tests passed, the lock check passed, and
+``signoff run`` ended SIGNOFF OPEN (spec 22 of 43 items passed). Its values table and the sine,
+ramp and wake post figures are those of the run below, and the coarse bench ran at every corner: err_max_cm675_mv 10.13 / 20.13 /
+20.07 and err_max_cm725_mv 10.13 / 10.12 / 20.07 at tt / ss / ff, so rows coarse_error_cm675
+and coarse_error_cm725 passed. CPU per run: ramp 2,332 / 2,298 / 2,340 s, and 1,960 s at
+100 MS/s, which started 1,864 s after the first decks and set the run's length; sine 1,679 /
+1,648 / 1,666 s; wake 1,649 / 1,624 / 1,687 s; coarse 709 / 729 / 683 s.
+
 CI run of the CI budget change, 2026-12-23
 ------------------------------------------
 

@@ -102,4 +102,7 @@ The step governor
   Every whole-converter deck now takes under or about 40 CPU minutes, the ramp deck at ss and
   ff just over it with 8 runs sharing 8 cores. The 10 whole-converter runs that CI now makes
   take about 19,000 CPU s; before, CI made 14, seven of them wake runs, in about 64,000. The
-  wake runs with the input held near the top moved to ``make wake-sweep``.
+  wake runs with the input held near the top moved to ``make wake-sweep``. ``.ci/run`` then
+  took 59.6 and 65.4 minutes (run records): signoff starts the 100 MS/s ramp only after the
+  first eight whole-converter runs, so CI is still at or over its 60 minutes (pending row
+  deck_cpu_time).

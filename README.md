@@ -27,10 +27,9 @@ refgen -> VREFC (CDAC), VREFL (ladder)     clkgen: PHS, PHC, PHD, PHF
 
 Every figure below is from a transistor-level schematic simulation in ngspice with the kit's
 models (no layout has been extracted yet, and the model-based rows are not built yet). Each
-names the bench that made it. All come from the CI run of commit f4eed4b that `doc/runs.rst`
-records, except the rows marked with the run they come from (the held-input wake rows from
-`make wake-sweep`, the coarse rows from one `signoff sim` a corner of the coarse deck as it now
-stands). The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C).
+names the bench that made it. All come from the CI runs of commits f4eed4b and 7179efa that
+`doc/runs.rst` records (the same figures in both; the coarse rows from the second), except the
+held-input wake rows, which come from `make wake-sweep` and a `signoff sim` of the wake deck. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -94,9 +93,9 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 
     make test
 
-The sign-off run needs about 23,000 CPU seconds. `.ci/run` of commit f4eed4b took 59.6 minutes
-on 8 cores that also carried up to three other runs, at the 60 minutes that CI must keep to
-(`signoff/pending` row deck_cpu_time): each whole-converter deck simulates about 3,300
+The sign-off run needs about 23,000 CPU seconds. `.ci/run` of commit 7179efa took 65.4 minutes
+on 8 cores, over the 60 minutes that CI must keep to (`signoff/pending` row deck_cpu_time),
+because signoff starts the 100 MS/s ramp only after the first eight whole-converter runs: each whole-converter deck simulates about 3,300
 transistors for over a hundred clock periods, the wake deck in 23 to 29 CPU minutes, the sine
 deck in 28 to 29 and the ramp deck in 38 to 39 (27 at 100 MS/s). `make wake-sweep` runs the
 wake with the input held near the top of the range (four runs of 20 to 31 CPU minutes), and
