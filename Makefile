@@ -66,7 +66,7 @@ crossed: all
 	done; exit $$status
 
 # Wake with the input held at 62.1 LSB, after 100 us at every corner and 1 ms at ff, outside CI
-# (sweeps/wake.toml); four whole-converter runs of about 40 minutes each
+# (sweeps/wake.toml); four whole-converter runs of 20 to 31 CPU minutes each
 .PHONY: wake-sweep
 
 wake-sweep: all

@@ -38,7 +38,7 @@ xrefcap3 VREFC VSS refcap
 xrefcap4 VREFC VSS refcap
 
 * stands in for the CDAC draw on VREFC while no conversion runs: a resistor before the clock
-* phases start, a 3.9 pF plate charged at each PHD rise while calibrating
+* phases start, and while calibrating two 1.9 pF MIM plates, one charged at each PHD edge
 xrefload VREFC EN RUN CAL PHD VDD VSS refload
 
 * coarse flash
