@@ -54,7 +54,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # Block benches at the crossed corners, outside CI
-CROSSED_BENCHES := ctrl_smoke cmp_coarse cmp_fine loop vrefc_load startup hold trim coarse
+CROSSED_BENCHES := ctrl_smoke cmp_coarse cmp_fine loop vrefc_load startup hold refwake refload trim coarse phases
 
 .PHONY: crossed
 
@@ -65,12 +65,25 @@ crossed: all
 	    signoff sim -j 3 sweeps/crossed.toml $$bench || status=$$?; \
 	done; exit $$status
 
+# The slow ramp at ss transistors, 1.08 V and 85 C, where clkgen is slowest; about 40 CPU minutes
+.PHONY: crossed-ramp
+
+crossed-ramp: all
+	signoff sim sweeps/crossed.toml ramp --corner ss_hot
+
 # Wake with the input held at 62.1 LSB, after 100 us at every corner and 1 ms at ff, outside CI
 # (sweeps/wake.toml); four whole-converter runs of 20 to 31 CPU minutes each
 .PHONY: wake-sweep
 
 wake-sweep: all
 	signoff run sweeps/wake.toml
+
+# Conversion phases of the analog core over 14 clocks at tt, ss and ff, outside CI
+# (sweeps/phases.toml); about 8 CPU minutes a corner
+.PHONY: phases
+
+phases: all
+	signoff sim -j 3 sweeps/phases.toml phases
 
 # Convergence run, outside CI. A cut of the ramp deck (cold start and 24 ramp codes) runs at ss
 # under the sign-off setting (ci), gear and trap at reltol 1e-4, trap at 2e-4 and 1e-3, gear at

@@ -22,12 +22,15 @@ or one bench at chosen crossings with::
     signoff sim -j 3 sweeps/crossed.toml cmp_fine --corner ss_hot,ff_hot_lowv
 
 The figures are printed as the runs finish and the run folders are left in
-``build/signoff/crossed.sim.BENCH/``. The whole-converter decks (sine, ramp, wake) are not in
-the configuration, because each takes about 50 CPU minutes a corner.
+``build/signoff/crossed.sim.BENCH/``. The phases deck (``benches/phases.sp``) converts a sine
+for 14 clocks with the analog core alone, the trim codes at mid-scale, and prints the three
+timing margins that the sine and ramp decks print, in about 6 CPU minutes a corner. Of the
+whole-converter decks only the ramp is in the configuration, for one run at ss_hot::
 
-The timing, calib, skew and cdac benches of the tables below have since been removed: their
-figures now come from the sine and ramp decks' own saved nodes, which have not been run at any
-crossing. The tables keep those benches' figures as they were measured.
+    make crossed-ramp
+
+The timing, calib, skew and cdac benches of the first crossed runs (last section) have since
+been removed: their figures now come from the whole-converter decks and the phases deck.
 
 Corners
 -------
@@ -75,8 +78,258 @@ Slow and cold at 1.08 V with worst-case passives is the locked ss corner itself,
 cold crossing is taken at the high supply (ss_cold_highv). VDDD follows the supply at every
 corner.
 
-Results
--------
+Runs on the design as it stands, 2026-12-23
+-------------------------------------------
+
+``make crossed`` and ``make crossed-ramp`` ran on the cells of commit 9190d9c, which are the
+cells of the design as it stands, with the phases deck run afterwards by
+``signoff sim -j 5 sweeps/crossed.toml phases``. Every figure is from the schematic. The
+locked column gives the tt, ss and ff figures of the run records (the CI runs of f4eed4b and
+7179efa, and ``make phases`` on the same cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 10 10 10 10 10 10
+
+   * - Bench
+     - Figure
+     - Locked tt, ss, ff
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ff_wcs
+     - ss_bcs
+     - ss_hot
+     - ff_cold_highv
+   * - ctrl_smoke
+     - code_misses
+     - 0, 0, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ctrl_smoke
+     - VALID clock
+     - 86, 86, 86
+     - 86
+     - 86
+     - 86
+     - 86
+     - 86
+     - 86
+   * - cmp_coarse
+     - decision_ps
+     - 658, 997, 547
+     - 569.3
+     - 764.5
+     - 546.6
+     - 996.9
+     - 1082.1
+     - 419.7
+   * - cmp_coarse
+     - sign_errors
+     - 0, 0, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cmp_fine
+     - decision_ps
+     - not recorded
+     - 698.6
+     - 777.9
+     - 671.6
+     - 978.5
+     - 1115.2
+     - 502.5
+   * - cmp_fine
+     - step_mv
+     - 2.05, 1.42, 2.75
+     - 1.82
+     - 2.22
+     - 2.73
+     - 1.42
+     - 1.78
+     - 2.22
+   * - loop
+     - phase_margin_deg
+     - 54.04, 56.97, 53.54
+     - no figure (operating point)
+     - 53.22
+     - 53.05
+     - 57.78
+     - no figure (operating point)
+     - no figure (operating point)
+   * - vrefc_load
+     - vrefc_load_mv (bound 2)
+     - 2.41, 2.41, 2.59
+     - 1.90
+     - 3.14
+     - 2.59
+     - 2.44
+     - 3.18
+     - 1.95
+   * - vrefc_load
+     - VREFC (V)
+     - not recorded
+     - 0.908
+     - 0.874
+     - 0.905
+     - 0.894
+     - 0.869
+     - 0.914
+   * - startup
+     - settle_ns (limit 1000)
+     - 562, 876, 432
+     - 607.8
+     - 557.1
+     - 693.5
+     - 690.5
+     - 1050.6
+     - 312.7
+   * - startup
+     - after a 50 / 300 ns EN drop
+     - 505 / 414, 489 / 697, 412 / 306
+     - 484 / 466
+     - 553 / 677
+     - 689 / 580
+     - 387 / 575
+     - 893 / 873
+     - 319 / 322
+   * - hold
+     - hold_droop_mv
+     - -2.00, -1.43, 10.51
+     - -1.45
+     - 9.16
+     - 7.48
+     - -1.65
+     - stopped
+     - -1.77
+   * - hold
+     - VREFC / VREFL step at HOLD release (mV)
+     - 0.34 / 0.35, 0.48 / 0.49, -0.18 / -0.19
+     - 0.49 / 0.52
+     - -0.12 / -0.20
+     - -0.02 / -0.09
+     - 0.56 / 0.57
+     - stopped
+     - 0.19 / 0.23
+   * - refwake
+     - wake_vrefc_error_mv
+     - 3.83, 2.60, 8.22
+     - 3.41
+     - 7.48
+     - 7.47
+     - 3.08
+     - 2.00
+     - 5.45
+   * - refload
+     - idle_load_ua, cal_load_ua
+     - 290 / 285, 252 / 313, 321 / 258
+     - 274 / 313
+     - 307 / 257
+     - 268 / 314
+     - 291 / 257
+     - 239 / 313
+     - 336 / 258
+   * - trim
+     - offset after trim, one sample (mV)
+     - 2.25 worst of 16 at tt
+     - 0.75
+     - 0.75
+     - 0.75
+     - 0.75
+     - 0.75
+     - 0.75
+   * - coarse
+     - err_max_cm675_mv, err_max_cm725_mv (bound 25)
+     - 10.13 / 10.13, 20.13 / 10.12, 20.07 / 20.07
+     - 20.20 / 45.10
+     - 20.07 / 30.07
+     - 10.19 / 20.19
+     - 10.25 / 19.75
+     - 39.87 / 30.13
+     - 20.08 / 30.08
+   * - phases
+     - PHC, PHD, PHF (ns)
+     - 1.06, 2.30, 4.43; 1.45, 2.87, 5.30; 0.84, 1.98, 3.96
+     - 0.94, 1.95, 3.70
+     - 1.12, 2.56, 5.05
+     - 0.84, 1.98, 3.96
+     - 1.44, 2.87, 5.29
+     - 1.61, 3.45, none
+     - 0.71, 1.55, 3.00
+   * - phases
+     - fine_margin_ns (bound 0.5)
+     - 1.127, -0.223, 1.668
+     - 1.802
+     - 0.491
+     - 1.735
+     - -0.109
+     - no figure (no PHF)
+     - 2.754
+   * - phases
+     - coarse_margin_ns (bound 0.1)
+     - 0.774, 0.432, 0.698
+     - 0.611
+     - 0.849
+     - 0.673
+     - 0.452
+     - 0.876
+     - 0.529
+   * - phases
+     - cdac_margin_ns (bound 0.1)
+     - 0.459, 0.108, 0.768
+     - 0.036
+     - 1.136
+     - 0.582
+     - 0.313
+     - no figure (no PHF)
+     - 0.301
+   * - ramp
+     - code_error_max
+     - 1, 1, 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - stopped at 1.5206 us
+     - not run
+
+What failed at the crossings
+----------------------------
+
+- **clkgen at ss_hot.** PHD comes 3.45 ns after the sampling edge, against 2.87 ns at ss, and
+  PHF does not rise before CLK does, so no fine comparator decides. The delay chain is slower
+  hot than cold at 1.08 V. The ramp deck at ss_hot stopped with 'Timestep too small' at
+  1.5206 us, in the first conversions after calibration.
+- **Fine margin.** Besides ss itself (-0.223 ns in the phases deck), the fine decision ends
+  0.109 ns after CLK rises at ss_bcs, and 0.491 ns before it at ff_hot_lowv, under the 0.5 ns
+  bound.
+- **CDAC margin at ss_cold_highv.** 0.036 ns, under the 0.1 ns bound: at 1.32 V the chain
+  brings PHF forward more than the plates speed up, as in the first crossed runs (0.038 ns).
+- **Reference start-up at ss_hot.** 1050.6 ns against the 1000 ns limit. The other crossings
+  settle in 313 to 694 ns, so the loaded park and refload mended the three ff crossings that
+  failed in the first runs.
+- **Coarse thresholds.** err_max is over 25 mV at ss_cold_highv (45.10 mV at 0.725 V),
+  ss_hot (39.87 mV at 0.675 V), ff_hot_lowv and ff_cold_highv (30.07 and 30.08 mV), read on
+  the bench's 20 mV grid.
+- **Loop deck.** No operating point at ss_cold_highv, ss_hot and ff_cold_highv, as before.
+- **Hold deck at ss_hot.** Stopped with 'Timestep too small' at 1.392 us on the band-gap's
+  PNP, so hold_droop has no figure there.
+- **VREFC at 1.08 V and 85 C.** VREFC is 0.869 V at ss_hot and 0.874 V at ff_hot_lowv, and
+  vrefc_load_mv is 3.18 and 3.14 mV there.
+
+Each failure is a row of ``signoff/pending`` (keys starting with crossed_, and the open
+rows of the locked corners that they extend). The sine and wake decks have not run at any
+crossing. The trim bench drew no mismatch, so it shows only that the search converges at
+every crossing.
+
+First crossed runs, cells of commit 4693724
+-------------------------------------------
 
 Every figure below is from a transistor-level schematic simulation (no layout is extracted).
 Each was made by ``signoff sim`` with ``sweeps/crossed.toml`` on commit 8c32e7c, whose cells
@@ -299,8 +552,8 @@ the time that was set for this pass, because the calib, coarse and cdac benches 
 CPU minutes a corner on a shared machine. The cdac run at ff_wcs was stopped at the end of that
 time, before it had printed a figure.
 
-What failed or looked wrong
----------------------------
+What failed or looked wrong in the first runs
+---------------------------------------------
 
 The waveforms named below come from the benches' own records or from copies of their decks run
 by hand with more nodes saved, at the same corner and on the same commit.

@@ -344,10 +344,14 @@ records and waveforms (C1 to C11). The figures of each run named here are in
      - serious
      - Not mended here. The convergence run shows the race: where two settings part at ss,
        the fine outputs change within 0.3 ns of CLK rise and PHF's edge moves by up to
-       0.29 ns between settings.
+       0.29 ns between settings. The phases deck showed the CDAC units switching first on the
+       previous conversion's code. One repair (enable after the latches, wider drivers and
+       latches, a shorter chain) met the fine margin at ss but raised the power at tt to
+       1.329 mW, so it was withdrawn (note on CDAC units switching on the previous code).
      - ``ramp`` and ``sine`` print ``fine_margin_ns``, ``coarse_margin_ns`` and
-       ``cdac_margin_ns`` from their own saved nodes; ``signoff/pending`` rows fine_margin and
-       cdac_before_phf.
+       ``cdac_margin_ns`` from their own saved nodes, and ``make phases`` and ``make
+       crossed`` from the phases deck at the locked and crossed corners; ``signoff/pending``
+       rows fine_margin, cdac_before_phf and crossed_ss_hot_clkgen.
    * - C9
      - The reference starts and wakes too slowly.
      - serious

@@ -5,6 +5,30 @@ Every figure in the README, the datasheet and ``signoff/pending`` comes from one
 below. All are transistor-level schematic simulations in ngspice 45 with the kit's models;
 no layout has been extracted and no model exists yet.
 
+Phases deck and crossed corners, 2026-12-23
+-------------------------------------------
+
+On the cells of commit 9190d9c (the design as it stands), schematic, gear at reltol 1e-3 with
+the step governor for the phases deck. ``make phases`` (``signoff sim -j 3 sweeps/phases.toml
+phases``), 357 to 365 CPU s a corner, tt / ss / ff: PHC 1.06 / 1.45 / 0.84, PHD 2.30 / 2.87 /
+1.98 and PHF 4.43 / 5.30 / 3.96 ns after the sampling edge; fine_margin_ns 1.127 / -0.223 /
+1.668, coarse_margin_ns 0.774 / 0.432 / 0.698, cdac_margin_ns 0.459 / 0.108 / 0.768. At ss
+the slowest plate settles 2.30 ns after PHD and the last fine decision ends 1.17 ns after PHF.
+
+``make crossed`` (block benches at the six crossings of ``sweeps/crossed.toml``), then the
+phases deck at the crossings (314 to 389 CPU s each) and ``make crossed-ramp``: the figures
+and what failed are in the page on crossed corners. The ramp deck at ss_hot stopped with
+'Timestep too small' at 1.5206 us.
+
+One repair of the fine margin at ss was tried on hand copies of cdac, coarse_latch and
+clkgen, with ``signoff sim -j 3 signoff/estero.toml sine`` and ``wake``, and the ramp at ss and
+100 MS/s, 14 runs sharing the 8 cores. Its figures are in the note on CDAC units switching on
+the previous code: fine_margin_ns 1.847 / 0.652 / 2.374 in the sine deck's post logs, but
+analog_mw 1.329 at tt, and the wake deck at tt stopped at 0.998 us. It is not in the design.
+The ramp deck at 80 MS/s of that attempt was stopped before it finished when the attempt was
+withdrawn. Its convergence cuts under the CI setting finished at tt and ss, but those under
+trap at reltol 1e-4 were stopped, so no comparison was made.
+
 CI run of the coarse bench repair, 2026-12-23
 ---------------------------------------------
 

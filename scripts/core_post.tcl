@@ -35,8 +35,8 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 
 # Read the record and its conversions after calibration
 if {[catch {
-    if {$bench ni {sine ramp}} {
-        error "usage: tclsh scripts/core_post.tcl sine|ramp"
+    if {$bench ni {sine ramp phases}} {
+        error "usage: tclsh scripts/core_post.tcl sine|ramp|phases"
     }
     set record [measure::load_core_record [file join $folder ${bench}_core.txt] $bench]
     set logic [expr {[measure::setting SIGNOFF_VDDD] / 2.0}]

@@ -501,6 +501,14 @@ check [expr {$status == 0 && [lsort [dict keys $figures]] eq {cdac_margin_ns coa
 check_near [attempt {dict get $figures fine_margin_ns}] 1.700 0.0015 "ramp fine_margin_ns"
 check_near [attempt {dict get $figures coarse_margin_ns}] 0.200 0.0015 "ramp coarse_margin_ns"
 
+puts "test_core_post: phases layout"
+check [expr {[measure::core_columns phases] eq [measure::core_columns ramp]}] "phases writes the ramp's columns"
+lassign [run_variant {} phases] status figures messages
+check [expr {$status == 0 && [lsort [dict keys $figures]] eq {cdac_margin_ns coarse_margin_ns fine_margin_ns}}] \
+    "phases prints the three margins alone ([dict keys $figures])"
+check_near [attempt {dict get $figures fine_margin_ns}] 1.700 0.0015 "phases fine_margin_ns"
+check_near [attempt {dict get $figures coarse_margin_ns}] 0.200 0.0015 "phases coarse_margin_ns"
+
 puts "test_core_post: missing and garbled records"
 set path [file join $folder sine_core.txt]
 write_record $path [build $base] sine

@@ -16,7 +16,7 @@ proc measure::core_columns {bench} {
         sine {
             set names {clock cal vin phs phc phd phf plate_a plate_b coarse_input vrefc}
         }
-        ramp {
+        ramp - phases {
             set names {clock cal phc phd phf plate_a plate_b}
         }
         default {

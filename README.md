@@ -100,7 +100,9 @@ transistors for over a hundred clock periods, the wake deck in 23 to 29 CPU minu
 deck in 28 to 29 and the ramp deck in 38 to 39 (27 at 100 MS/s). `make wake-sweep` runs the
 wake with the input held near the top of the range (four runs of 20 to 31 CPU minutes), and
 `make converge` the convergence comparison; both run outside CI, the latter one core for 30 to
-90 minutes a setting.
+90 minutes a setting. `make phases` converts 14 clocks with the analog core alone at tt, ss
+and ff and prints the strobe margins (about 6 CPU minutes a corner), and `make crossed` runs
+the block benches and the phases deck at the crossed corners of `doc/crossed-corners.rst`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE, xschem, Yosys (which
 turns the controller RTL into the XSPICE gates that the decks simulate), Icarus Verilog (the
