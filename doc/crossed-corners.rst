@@ -305,15 +305,16 @@ What failed at the crossings
 - **clkgen at ss_hot.** PHD comes 3.45 ns after the sampling edge, against 2.87 ns at ss, and
   PHF does not rise before CLK does, so no fine comparator decides. The delay chain is slower
   hot than cold at 1.08 V. The ramp deck at ss_hot stopped with 'Timestep too small' at
-  1.5206 us, in the first conversions after calibration.
+  1.5206 us, about 28 clocks after its ramp starts; its nodes around the stop were not
+  saved.
 - **Fine margin.** Besides ss itself (-0.223 ns in the phases deck), the fine decision ends
   0.109 ns after CLK rises at ss_bcs, and 0.491 ns before it at ff_hot_lowv, under the 0.5 ns
   bound.
 - **CDAC margin at ss_cold_highv.** 0.036 ns, under the 0.1 ns bound: at 1.32 V the chain
   brings PHF forward more than the plates speed up, as in the first crossed runs (0.038 ns).
 - **Reference start-up at ss_hot.** 1050.6 ns against the 1000 ns limit. The other crossings
-  settle in 313 to 694 ns, so the loaded park and refload mended the three ff crossings that
-  failed in the first runs.
+  settle in 313 to 694 ns, including the three ff crossings that were over the limit in the
+  first runs, on earlier cells and without refload in the bench.
 - **Coarse thresholds.** err_max is over 25 mV at ss_cold_highv (45.10 mV at 0.725 V),
   ss_hot (39.87 mV at 0.675 V), ff_hot_lowv and ff_cold_highv (30.07 and 30.08 mV), read on
   the bench's 20 mV grid.

@@ -93,11 +93,12 @@ The second runs the unit tests and then `signoff run` on each configuration in `
 
     make test
 
-The sign-off run needs about 23,000 CPU seconds. `.ci/run` of commit 7179efa took 65.4 minutes
-on 8 cores, over the 60 minutes that CI must keep to (`signoff/pending` row deck_cpu_time),
-because signoff starts the 100 MS/s ramp only after the first eight whole-converter runs: each whole-converter deck simulates about 3,300
-transistors for over a hundred clock periods, the wake deck in 23 to 29 CPU minutes, the sine
-deck in 28 to 29 and the ramp deck in 38 to 39 (27 at 100 MS/s). `make wake-sweep` runs the
+The sign-off run needs about 19,000 to 23,000 CPU seconds. `.ci/run` of commit 8ab07ae took
+49.8 minutes on 8 cores, but that of commit 7179efa, with the same cells, took 65.4 minutes,
+over the 60 minutes that CI must keep to (`signoff/pending` row deck_cpu_time), because signoff starts
+the 100 MS/s ramp only after the first eight whole-converter runs: each whole-converter deck simulates about 3,300
+transistors for over a hundred clock periods, the wake deck in 21 to 29 CPU minutes, the sine
+deck in 21 to 29 and the ramp deck in 30 to 39 (24 to 33 at 100 MS/s). `make wake-sweep` runs the
 wake with the input held near the top of the range (four runs of 20 to 31 CPU minutes), and
 `make converge` the convergence comparison; both run outside CI, the latter one core for 30 to
 90 minutes a setting. `make phases` converts 14 clocks with the analog core alone at tt, ss
