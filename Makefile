@@ -79,7 +79,7 @@ wake-sweep: all
 	signoff run sweeps/wake.toml
 
 # Conversion phases of the analog core over 14 clocks at tt, ss and ff, outside CI
-# (sweeps/phases.toml); about 8 CPU minutes a corner
+# (sweeps/phases.toml); about 6 CPU minutes a corner
 .PHONY: phases
 
 phases: all
