@@ -11,8 +11,9 @@ CI run of the phases deck commit, 2026-12-23
 ``.ci/run`` in a fresh clone of commit 8ab07ae, with an empty HOME and ``../shared`` beside it,
 on 8 cores with no other run. It took 2,986 s (49.8 minutes) and ended with exit status 0: 1378
 unit tests passed, the lock check passed, and ``signoff run`` ended SIGNOFF OPEN (spec 22 of 43
-items passed, every failed item on ``signoff/pending``). The cells are those of 7179efa, and
-every figure equals that run's. The whole-converter decks took less CPU than in that run with
+items passed, every failed item on ``signoff/pending``). The cells are those of 7179efa. The
+figures compared with that run (the sine, ramp, wake and coarse post logs, and the printed
+hold, refwake, refload and comparator rows) are equal to its figures. The whole-converter decks took less CPU than in that run with
 the same cells: ramp 1,832 / 1,795 / 1,820 s and 1,470 s at 100 MS/s, sine 1,330 / 1,283 /
 1,332 s, wake 1,314 / 1,278 / 1,273 s at tt / ss / ff. The cause of the difference was not
 found. The CI time is therefore not yet known to stay under 60 minutes from run to run.
