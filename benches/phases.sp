@@ -24,7 +24,7 @@ estero-subrange conversion phases over a few clocks
 
 * Power the core with the controls held, no calibration
 * The trim codes sit at mid-scale (8) and the reference starts with the clock stopped, so the
-* deck reaches its first conversion in about a tenth of the CPU time of a cold start. CAL is
+* deck takes about 6 CPU minutes, against 21 to 30 for a whole-converter deck. CAL is
 * high while the reference starts and falls once before the clock runs, which marks where the
 * conversions that the post script judges begin.
 vdda vdda 0 pwl(0 0 15n {vdd})
