@@ -292,7 +292,8 @@ locked column gives the tt, ss and ff figures of the run records (the CI runs of
    * - ramp
      - code_error_max
      - 1, 1, 1
-     - not run
+     - fails at 0.725 V common mode, codes more than 1 off near both ends (a run outside
+       this project's decks); this deck not run at 0.70 or 0.725 V
      - not run
      - not run
      - not run
@@ -318,6 +319,10 @@ What failed at the crossings
 - **Coarse thresholds.** err_max is over 25 mV at ss_cold_highv (45.10 mV at 0.725 V),
   ss_hot (39.87 mV at 0.675 V), ff_hot_lowv and ff_cold_highv (30.07 and 30.08 mV), read on
   the bench's 20 mV grid.
+- **Slow ramp at ss_cold_highv, 0.725 V common mode.** The whole converter's slow ramp fails
+  the code row there, with codes more than one off near both ends of the range, because the
+  coarse thresholds move by up to 45.10 mV, beyond the 25 mV that the fine range absorbs. The
+  project's ramp deck has not run at this crossing.
 - **Loop deck.** No operating point at ss_cold_highv, ss_hot and ff_cold_highv, as before.
 - **Hold deck at ss_hot.** Stopped with 'Timestep too small' at 1.392 us on the band-gap's
   PNP, so hold_droop has no figure there.

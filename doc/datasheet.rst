@@ -21,7 +21,10 @@ Ports
      - Differential input, common mode 0.70 V +/- 25 mV, 0.8 V peak-to-peak differential full
        scale. Each pin loads the driver with about 5.8 pF while CLK is high (estimate from the
        drawn values: two 1.8 pF CDAC plates, the 1 pF coarse capacitor, the 1.2 pF boost
-       capacitor that the bootstrap lifts onto the input, and the switch junctions).
+       capacitor that the bootstrap lifts onto the input, and the switch junctions). At slow
+       transistors, 1.32 V and -40 C a common mode of 0.725 V fails the slow-ramp code row,
+       with codes more than one off near both ends of the range, because the coarse thresholds
+       move by up to 45.10 mV there (coarse bench, ``make crossed``, schematic).
    * - CLK
      - in
      - Sample clock. The input is tracked while CLK is high and sampled on its falling edge.
@@ -100,7 +103,10 @@ Specifications
 The figures are from the schematic, in the CI runs of commits f4eed4b and 7179efa that
 ``doc/runs.rst`` records (the same figures in both), except the wake rows with the input held at 62.1 LSB, which are from ``make
 wake-sweep`` and the runs of the CI budget change.
-The sine meets its code row at tt and ff and the slow ramp at every corner. At ss the sine deck
+The sine meets its code row at tt and ff and the slow ramp at tt, ss and ff. At the crossings
+of supply and temperature the converter does not convert at slow transistors, 1.08 V and 85 C,
+and fails the slow ramp at slow transistors, 1.32 V and -40 C with a 0.725 V common mode (the
+Crossed corners page gives the rest). At ss the sine deck
 gives no code error, and the ss codes of the whole-converter decks are not the converged ones;
 ``signoff/pending`` gives each open row with its figure.
 

@@ -411,3 +411,9 @@ Findings after the corners work
      - KLU, the step governor, and a clock source that rises with the supply (note on the
        coarse bench's stops).
      - ``coarse`` bench, rows coarse_error_cm675 and coarse_error_cm725.
+   * - D3
+     - At ss, 1.32 V, -40 C with 0.725 V common mode, coarse thresholds move 45.10 mV and the
+       slow ramp reads codes more than one off.
+     - serious
+     - Not mended; the datasheet states it.
+     - ``make crossed`` coarse bench; row crossed_coarse.
