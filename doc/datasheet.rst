@@ -24,7 +24,8 @@ Ports
        capacitor that the bootstrap lifts onto the input, and the switch junctions). At slow
        transistors, 1.32 V and -40 C a common mode of 0.725 V fails the slow-ramp code row,
        with codes more than one off near both ends of the range, because the coarse thresholds
-       move by up to 45.10 mV there (coarse bench, ``make crossed``, schematic).
+       move by up to 45.10 mV there (coarse bench, ``make crossed`` on the cells of 9190d9c,
+       2026-12-23, schematic).
    * - CLK
      - in
      - Sample clock. The input is tracked while CLK is high and sampled on its falling edge.
